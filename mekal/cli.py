@@ -1,0 +1,57 @@
+# ============================================================================
+# cli.py : the mekal command
+# ============================================================================
+
+import argparse
+import os
+import sys
+
+from mekal import sweep
+from mekal.canvas import ShortError
+from mekal.netlist import write_text
+from mekal.primitives import GENERATORS
+from mekal.tech import RuleError
+
+
+def build(path, out):
+    """Write every GDS and netlist of a sweep; nothing is written on an error."""
+    records = sweep.load(path)
+    views = []
+    for kind, record in records:
+        module = GENERATORS[kind][1]
+        try:
+            canvas = module.generate(record)
+        except (RuleError, ShortError) as error:
+            raise sweep.SweepError(f"{path}: record {record.name}: {error}") from None
+        views.append((record.name, canvas, module.netlist(record)))
+    for name, canvas, text in views:
+        canvas.write(os.path.join(out, "gds", f"{name}.gds"))
+        write_text(os.path.join(out, "spice", f"{name}.spice"), text)
+    return [name for name, _, _ in views]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="mekal", description="analog layout primitives for IHP SG13G2")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("build", help="write every GDS and netlist of a sweep file")
+    command.add_argument("sweep")
+    command.add_argument("--out", default="build")
+    command = commands.add_parser("list", help="print the record names of a sweep file")
+    command.add_argument("sweep")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.command == "build":
+            names = build(arguments.sweep, arguments.out)
+            print(f"mekal: wrote {len(names)} cells of {arguments.sweep} to {arguments.out}")
+        else:
+            for _, record in sweep.load(arguments.sweep):
+                print(record.name)
+    except sweep.SweepError as error:
+        print(f"mekal: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,223 @@
+# ============================================================================
+# mos.py : rows of sg13_hv_nmos and sg13_hv_pmos fingers
+# ============================================================================
+
+from dataclasses import dataclass, field
+
+from mekal import tech
+from mekal.devices import via
+
+DUMMY = None
+
+# ----------------------------------------------------------------------------
+# Row dimensions, from the rules
+# ----------------------------------------------------------------------------
+
+
+def strip_width():
+    """Source or drain strip between two gates, holding one contact column."""
+    return tech.snap(tech.rule("Cnt.a") + 2 * tech.rule("Cnt.f"))
+
+
+def bar_gap():
+    """Activ edge to a gate bar: end cap of the fingers that stop, then poly space."""
+    return tech.snap(tech.rule("Gat.c") + tech.rule("Gat.b"))
+
+
+def bar_height():
+    return tech.snap(tech.rule("Cnt.a") + 2 * tech.rule("Cnt.d"))
+
+
+def strip_metal():
+    """Metal1 width on a strip: the Via1 cut with more than its side enclosure."""
+    return tech.snap_up(tech.rule("V1.a") + 2 * tech.rule("V1.c") + 0.05)
+
+
+def track_width():
+    return tech.snap_up(tech.rule("V1.a") + 2 * tech.rule("Mn.c"))
+
+
+def track_pitch():
+    return tech.snap_up(track_width() + tech.rule("Mn.b"))
+
+
+def least_w_for_tracks(count):
+    """Finger width that holds count Metal2 tracks over the Activ."""
+    via_span = (count - 1) * track_pitch() + tech.rule("V1.a")
+    return tech.snap_up(via_span + 2 * tech.rule("V1.c1"))
+
+
+def least_l(model):
+    return tech.rule(tech.DEVICE_MIN_L_RULE[model])
+
+
+# ----------------------------------------------------------------------------
+# Row description and result
+# ----------------------------------------------------------------------------
+
+
+@dataclass
+class RowSpec:
+    model: str              # sg13_hv_nmos or sg13_hv_pmos
+    w: float                # width of one finger
+    l: float
+    gates: list             # gate net of each finger, DUMMY for a dummy
+    strips: list            # net of each diffusion strip, one more than gates
+    top: str                # gate net strapped above the row
+    bottom: str = None      # gate net strapped below the row
+    off: str = "B"          # gate net of the dummies, the row's off level
+    implants: bool = True   # draw thick oxide, pSD and NWell around the row
+    tracks: list = field(default_factory=list)   # strip nets, bottom to top
+
+
+@dataclass
+class Row:
+    activ: tuple
+    fingers: list           # x range of each finger
+    strip_x: list           # x centre of each strip
+    track_y: dict           # net: y centre of its Metal2 track over the Activ
+    track_span: dict        # net: (x1, x2) of its track
+    bars: dict              # net: gate bar box (GatPoly and Metal1)
+    bar_track: dict         # net: Metal2 track box over its bar
+    dummy_pads: list        # Metal1 pad box of each dummy gate
+    outline: tuple          # every shape of the row, wells and implants too
+
+
+def stretch(x1, x2, area_rule):
+    """Lengthen a track about its centre until it meets the area rule."""
+    least = tech.snap_up(tech.rule(area_rule) / track_width())
+    if x2 - x1 >= least:
+        return x1, x2
+    centre = (x1 + x2) / 2
+    return tech.snap(centre - least / 2 - tech.GRID), tech.snap(centre + least / 2 + tech.GRID)
+
+
+def implants(canvas, model, activ):
+    """Thick oxide, and for the PMOS its implant and well, around an Activ box."""
+    over = max(tech.rule("TGO.a"), tech.rule("TGO.c"))
+    outline = via.grow(activ, over)
+    canvas.box("ThickGateOx", *outline)
+    if model == "sg13_hv_pmos":
+        canvas.box("pSD", *via.grow(activ, tech.rule("pSD.i1")))
+        outline = via.grow(activ, tech.rule("NW.c1"))
+        canvas.box("NWell", *outline)
+    return outline
+
+
+def row_length(spec):
+    count = len(spec.gates)
+    return tech.snap(count * spec.l + (count + 1) * strip_width())
+
+
+# ----------------------------------------------------------------------------
+# Row
+# ----------------------------------------------------------------------------
+
+
+def draw_row(canvas, spec, x0, y0):
+    """Draw one row with its Activ at (x0, y0); returns its geometry."""
+    if len(spec.strips) != len(spec.gates) + 1:
+        raise ValueError("a row needs one strip more than it has fingers")
+    sd = strip_width()
+    length = row_length(spec)
+    w = spec.w
+    activ = canvas.box("Activ", x0, y0, x0 + length, y0 + w)
+
+    # fingers and strips
+    fingers = []
+    strip_x = []
+    x = x0
+    for index in range(len(spec.gates)):
+        strip_x.append(tech.snap(x + sd / 2))
+        x = tech.snap(x + sd)
+        fingers.append((x, tech.snap(x + spec.l)))
+        x = tech.snap(x + spec.l)
+    strip_x.append(tech.snap(x + sd / 2))
+
+    # source and drain contacts with their Metal1
+    contact = tech.rule("Cnt.a")
+    space = tech.rule("Cnt.b")
+    inset = tech.rule("Cnt.c")
+    count = max(1, int((w - 2 * inset + space) // (contact + space) + 1e-9))
+    half_metal = strip_metal() / 2
+    for net, xc in zip(spec.strips, strip_x):
+        via.draw_cuts(canvas, "Activ", xc, y0 + w / 2, 1, count)
+        canvas.box("Metal1", xc - half_metal, y0, xc + half_metal, y0 + w, net=net)
+
+    # Metal2 tracks over the Activ, one per strip net
+    track_y = {}
+    track_span = {}
+    if spec.tracks:
+        pitch = track_pitch()
+        span = (len(spec.tracks) - 1) * pitch
+        if w < least_w_for_tracks(len(spec.tracks)) - 1e-6:
+            raise tech.RuleError(
+                f"w: {w} um holds fewer than {len(spec.tracks)} Metal2 tracks "
+                f"(Mn.a, Mn.b, V1.c1); use w >= {least_w_for_tracks(len(spec.tracks))}")
+        first = tech.snap(y0 + w / 2 - span / 2)
+        half = track_width() / 2
+        cut = tech.rule("V1.a")
+        for index, net in enumerate(spec.tracks):
+            yc = tech.snap(first + index * pitch)
+            xs = [xc for n, xc in zip(spec.strips, strip_x) if n == net]
+            for xc in xs:
+                via.draw_cuts(canvas, "Metal1", xc, yc, 1, 1)
+            x1, x2 = stretch(min(xs) - cut / 2 - tech.rule("Mn.c1"),
+                             max(xs) + cut / 2 + tech.rule("Mn.c1"), "Mn.d")
+            box = canvas.box("Metal2", x1, yc - half, x2, yc + half, net=net, check=True)
+            track_y[net] = yc
+            track_span[net] = (box[0], box[2])
+
+    # gate fingers, bars and dummy pads
+    gap = bar_gap()
+    height = bar_height()
+    top_y = (tech.snap(y0 + w + gap), tech.snap(y0 + w + gap + height))
+    bottom_y = (tech.snap(y0 - gap - height), tech.snap(y0 - gap))
+    end_cap = tech.rule("Gat.c")
+    bars = {}
+    bar_track = {}
+    dummy_pads = []
+    for net, where in ((spec.top, top_y), (spec.bottom, bottom_y)):
+        if net is None:
+            continue
+        members = [f for g, f in zip(spec.gates, fingers) if g == net]
+        if not members:
+            raise ValueError(f"gate net {net} has no finger in the row")
+        box = (members[0][0], where[0], members[-1][1], where[1])
+        canvas.box("GatPoly", *box, net=net)
+        canvas.box("Metal1", *box, net=net)
+        for x1, x2 in members:
+            xc = (x1 + x2) / 2
+            via.draw_cuts(canvas, "GatPoly", xc, (where[0] + where[1]) / 2, 1, 1)
+            via.draw_cuts(canvas, "Metal1", xc, (where[0] + where[1]) / 2, 1, 1)
+        half = track_width() / 2
+        yc = (where[0] + where[1]) / 2
+        end = tech.rule("V1.a") / 2 + tech.rule("Mn.c1")
+        centres = [(x1 + x2) / 2 for x1, x2 in members]
+        x1, x2 = stretch(min(centres) - end, max(centres) + end, "Mn.d")
+        bar_track[net] = canvas.box("Metal2", x1, yc - half, x2, yc + half, net=net,
+                                    check=True)
+        bars[net] = box
+    for gate, (x1, x2) in zip(spec.gates, fingers):
+        if gate == spec.top:
+            canvas.box("GatPoly", x1, y0 - end_cap, x2, top_y[0], net=gate)
+        elif gate is not None and gate == spec.bottom:
+            canvas.box("GatPoly", x1, bottom_y[1], x2, y0 + w + end_cap, net=gate)
+        elif gate is DUMMY:
+            canvas.box("GatPoly", x1, y0 - end_cap, x2, top_y[1], net=spec.off)
+            via.draw_cuts(canvas, "GatPoly", (x1 + x2) / 2, (top_y[0] + top_y[1]) / 2, 1, 1)
+            pad = canvas.box("Metal1", x1, top_y[0], x2, top_y[1], net=spec.off)
+            dummy_pads.append(pad)
+        else:
+            raise ValueError(f"gate net {gate} is neither strapped nor a dummy")
+
+    # thick oxide, implant and well; rows that share them leave them out
+    outline = via.grow(activ, tech.rule("NW.c1") if spec.model == "sg13_hv_pmos"
+                       else max(tech.rule("TGO.a"), tech.rule("TGO.c")))
+    if spec.implants:
+        outline = implants(canvas, spec.model, activ)
+    low = min(outline[1], (bottom_y[0] if spec.bottom else outline[1]))
+    high = max(outline[3], top_y[1])
+    outline = (outline[0], low, outline[2], high)
+    return Row(activ, fingers, strip_x, track_y, track_span, bars, bar_track,
+               dummy_pads, outline)

@@ -1,0 +1,11 @@
+# ============================================================================
+# primitives/__init__.py : the generators of release 0.1, by name
+# ============================================================================
+
+from mekal.primitives import diff_pair, guard_ring
+
+# name in a sweep file: (record class, generator module)
+GENERATORS = {
+    "diff_pair":  (diff_pair.DiffPair, diff_pair),
+    "guard_ring": (guard_ring.GuardRing, guard_ring),
+}

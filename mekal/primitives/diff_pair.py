@@ -1,0 +1,256 @@
+# ============================================================================
+# diff_pair.py : common-centroid differential pair, ABBA row or quad
+# ============================================================================
+
+from dataclasses import dataclass
+
+from mekal import tech
+from mekal.canvas import Canvas
+from mekal.devices import mos, via
+from mekal.netlist import render
+from mekal.primitives import guard_ring
+
+PORTS = ["INP", "INN", "OUTP", "OUTN", "TAIL", "B"]
+SIDES = {"A": ("INP", "OUTP"), "B": ("INN", "OUTN")}
+TRUNK_GAP = 0.6
+
+# ----------------------------------------------------------------------------
+# Record
+# ----------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class DiffPair:
+    name: str
+    type: str
+    w: float
+    l: float
+    fingers: int
+    rows: int = 1
+    dummies: int = 1
+    ring: bool = True
+    ring_width: float = 0.30
+    kit: str = tech.KIT
+
+    def __post_init__(self):
+        tech.check_kit(self.kit)
+        if self.type not in tech.MOS_MODELS:
+            raise tech.RuleError(f"type: '{self.type}' is not a device type (n or p)")
+        model = self.model
+        for name in ("w", "l", "ring_width"):
+            value = getattr(self, name)
+            if abs(tech.snap(value) - value) > 1e-9:
+                raise tech.RuleError(f"{name}: {value} um is off the 5 nm grid")
+        least_l = mos.least_l(model)
+        if self.l < least_l - 1e-9:
+            raise tech.RuleError(
+                f"l: {self.l} um is under {least_l} um, the least L of {model} "
+                f"({tech.DEVICE_MIN_L_RULE[model]})")
+        least_w = tech.DEVICE_MIN_W[model]
+        if self.w < least_w - 1e-9:
+            raise tech.RuleError(f"w: {self.w} um is under {least_w} um, the least W of {model}")
+        tracks = mos.least_w_for_tracks(3)
+        if self.w < tracks - 1e-9:
+            raise tech.RuleError(
+                f"w: {self.w} um can't hold the three Metal2 tracks of the pair over "
+                f"its fingers (Mn.a, Mn.b, V1.c1); the least is {tracks} um")
+        if self.rows not in (1, 2):
+            raise tech.RuleError(f"rows: {self.rows}; the pair is one ABBA row or a two-row quad")
+        if self.fingers < 2 or self.fingers % 2:
+            pattern = "ABBA" if self.rows == 1 else "the cross-coupled quad"
+            raise tech.RuleError(
+                f"fingers: {self.fingers} per side can't be placed on a common "
+                f"centroid in {pattern}; it needs an even count of at least 2")
+        if self.dummies < 1:
+            raise tech.RuleError(f"dummies: {self.dummies}; every row ends in at least one dummy")
+        if self.ring_width < guard_ring.least_width() - 1e-9:
+            raise tech.RuleError(
+                f"ring_width: {self.ring_width} um is under {guard_ring.least_width()} um "
+                f"(Cnt.a, Cnt.c)")
+
+    @property
+    def model(self):
+        return tech.MOS_MODELS[self.type]
+
+    @property
+    def ports(self):
+        return list(PORTS)
+
+    def row_patterns(self):
+        """Side of each gate, row by row from the top."""
+        if self.rows == 1:
+            return [list("ABBA" * (self.fingers // 2))]
+        half = self.fingers // 2
+        return [list("A" * half + "B" * half), list("B" * half + "A" * half)]
+
+    def dummy_nets(self):
+        """Drain and source net of each dummy, in the template's order."""
+        nets = []
+        for pattern in self.row_patterns():
+            strips = strip_nets(pattern)
+            nets += [strips[0]] * self.dummies + [strips[-1]] * self.dummies
+        return nets
+
+
+# ----------------------------------------------------------------------------
+# Strip nets
+# ----------------------------------------------------------------------------
+
+
+def strip_nets(pattern):
+    """Nets of the diffusion strips under a sequence of sides.
+
+    A strip between two fingers of different sides must be the common
+    source, so the sources are fixed from the side changes and the drains
+    fill the rest.
+    """
+    count = len(pattern)
+    first_source = 0
+    for index in range(1, count):
+        if pattern[index] != pattern[index - 1]:
+            first_source = index % 2
+            break
+    strips = []
+    for index in range(count + 1):
+        if index % 2 == first_source:
+            strips.append("TAIL")
+        else:
+            finger = pattern[index] if index < count else pattern[index - 1]
+            if index > 0 and index < count and pattern[index - 1] != pattern[index]:
+                raise ValueError(f"pattern {''.join(pattern)} has a drain between two sides")
+            strips.append(SIDES[finger][1])
+    return strips
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+
+def generate(record):
+    """Draw the pair and return its canvas."""
+    canvas = Canvas(record.name)
+    sd = mos.strip_width()
+    gap = mos.bar_gap()
+    height = mos.bar_height()
+    patterns = record.row_patterns()
+    rows = []
+
+    # rows from the top; the second row's upper bar is the first row's lower bar
+    y = 0.0
+    pitch = tech.snap(record.w + 2 * gap + height)
+    for index, pattern in enumerate(patterns):
+        gates = [mos.DUMMY] * record.dummies
+        gates += [SIDES[side][0] for side in pattern]
+        gates += [mos.DUMMY] * record.dummies
+        strips = strip_nets(pattern)
+        strips = [strips[0]] * record.dummies + strips + [strips[-1]] * record.dummies
+        top, bottom = ("INP", "INN") if index == 0 else ("INN", "INP")
+        spec = mos.RowSpec(record.model, record.w, record.l, gates, strips, top=top,
+                           bottom=bottom, tracks=["OUTN", "TAIL", "OUTP"], off="B",
+                           implants=False)
+        rows.append(mos.draw_row(canvas, spec, 0.0, y))
+        y = tech.snap(y - pitch)
+    activ = (min(r.activ[0] for r in rows), min(r.activ[1] for r in rows),
+             max(r.activ[2] for r in rows), max(r.activ[3] for r in rows))
+    mos.implants(canvas, record.model, activ)
+
+    # ring or tie around the rows
+    over = max(tech.rule("TGO.a"), tech.rule("TGO.c"))
+    left = min(r.activ[0] for r in rows) - over
+    right = max(r.activ[2] for r in rows) + over
+    low = min(min(r.activ[1] - over, min(b[1] for b in r.bars.values())) for r in rows)
+    high = max(max(r.activ[3] + over, max(b[3] for b in r.bars.values())) for r in rows)
+    inner = via.grow((left, low, right, high), tech.rule("TGO.b"))
+    kind = "substrate" if record.type == "n" else "nwell"
+    outer = guard_ring.draw_ring(canvas, kind, inner, record.ring_width, "B",
+                                 closed=record.ring)
+
+    # dummy gates out to the ring sides
+    for row in rows:
+        middle = (row.activ[0] + row.activ[2]) / 2
+        for pad in row.dummy_pads:
+            if pad[2] < middle:
+                canvas.box("Metal1", inner[0], pad[1], pad[2], pad[3], net="B", check=True)
+            else:
+                canvas.box("Metal1", pad[0], pad[1], inner[2], pad[3], net="B", check=True)
+
+    route(canvas, record, rows, outer)
+    canvas.label("B", "Metal1", (outer[0], outer[1], outer[2], inner[1]))
+    return canvas
+
+
+def route(canvas, record, rows, outer):
+    """Join the rows' Metal2 tracks and bring every port out."""
+    half = mos.track_width() / 2
+    reach = tech.snap(TRUNK_GAP + 0.5)
+    west = tech.snap(outer[0] - reach)
+    east = tech.snap(outer[2] + reach)
+
+    if record.rows == 1:
+        row = rows[0]
+        ends = {"INP": west, "OUTP": west, "TAIL": west, "INN": east, "OUTN": east}
+        for net, end in ends.items():
+            if net in row.bar_track:
+                box = row.bar_track[net]
+                yc = (box[1] + box[3]) / 2
+                span = (box[0], box[2])
+            else:
+                yc = row.track_y[net]
+                span = row.track_span[net]
+            x1, x2 = (end, span[1]) if end < span[0] else (span[0], end)
+            canvas.box("Metal2", x1, yc - half, x2, yc + half, net=net, check=True)
+            tip = (end, yc - half, end + 0.5, yc + half) if end == west else \
+                  (end - 0.5, yc - half, end, yc + half)
+            canvas.label(net, "Metal2", tip)
+        return
+
+    # quad: Metal3 trunks join the two rows
+    axis = tech.snap((rows[0].activ[0] + rows[0].activ[2]) / 2)
+    trunk_pitch = tech.snap(mos.track_pitch() + 0.2)
+    trunks = {
+        "INP":  tech.snap(outer[0] - TRUNK_GAP - trunk_pitch),
+        "OUTP": tech.snap(outer[0] - TRUNK_GAP),
+        "TAIL": axis,
+        "OUTN": tech.snap(outer[2] + TRUNK_GAP),
+    }
+    end = tech.snap(tech.rule("Vn.a") / 2 + tech.rule("Vn.c1"))
+    ys = {}
+    for row in rows:
+        for net in ("OUTP", "OUTN", "TAIL"):
+            yc = row.track_y[net]
+            span = row.track_span[net]
+            x = trunks[net]
+            canvas.box("Metal2", min(x - end, span[0]), yc - half, max(x + end, span[1]),
+                       yc + half, net=net, check=True)
+            ys.setdefault(net, []).append(yc)
+        box = row.bar_track["INP"]
+        yc = (box[1] + box[3]) / 2
+        canvas.box("Metal2", trunks["INP"] - end, yc - half, box[2], yc + half,
+                   net="INP", check=True)
+        ys.setdefault("INP", []).append(yc)
+    width = mos.track_width()
+    for net, x in trunks.items():
+        for yc in ys[net]:
+            via.draw_cuts(canvas, "Metal2", x, yc, 1, 1)
+        low, high = min(ys[net]), max(ys[net])
+        box = canvas.box("Metal3", x - width / 2, low - end, x + width / 2, high + end,
+                         net=net, check=True)
+        canvas.label(net, "Metal3", box)
+
+    # INN: the shared bar between the rows, out to the east
+    box = rows[0].bar_track["INN"]
+    yc = (box[1] + box[3]) / 2
+    x1 = min(box[0], rows[1].bar_track["INN"][0])
+    canvas.box("Metal2", x1, yc - half, east, yc + half, net="INN", check=True)
+    canvas.label("INN", "Metal2", (east - 0.5, yc - half, east, yc + half))
+
+
+# ----------------------------------------------------------------------------
+# Subcircuit
+# ----------------------------------------------------------------------------
+
+
+def netlist(record):
+    pattern = "one ABBA row" if record.rows == 1 else "cross-coupled quad in two rows"
+    return render("diff_pair", record, side_w=record.w * record.fingers, pattern=pattern)

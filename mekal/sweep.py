@@ -1,0 +1,80 @@
+# ============================================================================
+# sweep.py : named parameter records from a TOML sweep file
+# ============================================================================
+
+import dataclasses
+import re
+import tomllib
+
+from mekal import tech
+from mekal.primitives import GENERATORS
+
+
+class SweepError(ValueError):
+    """A sweep file that is missing, garbled or holds a bad record."""
+
+
+def line_of(text, name):
+    """Line of the record whose name is given, for messages."""
+    pattern = re.compile(r'^\s*name\s*=\s*["\']' + re.escape(str(name)) + r'["\']', re.M)
+    match = pattern.search(text)
+    return text.count("\n", 0, match.start()) + 1 if match else 1
+
+
+def load(path):
+    """Records of a sweep file, in file order, as (kind, record) pairs.
+
+    Every record is validated before any is returned, so a bad one stops
+    the build before a view is written.
+    """
+    try:
+        with open(path, "rb") as stream:
+            raw = stream.read()
+    except OSError as error:
+        raise SweepError(f"{path}:0: can't read the sweep file ({error.strerror})") from None
+    text = raw.decode("utf-8", errors="replace")
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        found = re.search(r"line (\d+)", str(error))
+        line = found.group(1) if found else "0"
+        raise SweepError(f"{path}:{line}: not a TOML sweep file ({error})") from None
+    if not data:
+        raise SweepError(f"{path}:1: the sweep file holds no record")
+    records = []
+    names = set()
+    for kind, entries in data.items():
+        if kind not in GENERATORS:
+            line = text_line(text, kind)
+            raise SweepError(f"{path}:{line}: '{kind}' is not a generator "
+                             f"({', '.join(GENERATORS)})")
+        if not isinstance(entries, list):
+            raise SweepError(f"{path}:{text_line(text, kind)}: '{kind}' must be written "
+                             f"as [[{kind}]] tables")
+        record_class = GENERATORS[kind][0]
+        fields = {f.name for f in dataclasses.fields(record_class)}
+        for entry in entries:
+            name = entry.get("name")
+            line = line_of(text, name) if name else text_line(text, kind)
+            if not name:
+                raise SweepError(f"{path}:{line}: a [[{kind}]] record has no name")
+            if name in names:
+                raise SweepError(f"{path}:{line}: record name {name} is used twice")
+            unknown = sorted(set(entry) - fields)
+            if unknown:
+                raise SweepError(f"{path}:{line}: record {name}: unknown parameter "
+                                 f"{', '.join(unknown)}")
+            try:
+                record = record_class(**entry)
+            except tech.RuleError as error:
+                raise SweepError(f"{path}:{line}: record {name}: {error}") from None
+            except TypeError as error:
+                raise SweepError(f"{path}:{line}: record {name}: {error}") from None
+            names.add(name)
+            records.append((kind, record))
+    return records
+
+
+def text_line(text, kind):
+    match = re.search(r"^\s*\[\[?\s*" + re.escape(kind) + r"\s*\]", text, re.M)
+    return text.count("\n", 0, match.start()) + 1 if match else 1

@@ -1,0 +1,180 @@
+# ============================================================================
+# tech.py : SG13G2 layers and layout rule values, by rule name
+# ============================================================================
+#
+# Values are from "SG13G2 Open Source Layout Rules" (Rev. 0.4), sections 2
+# and 5, in micrometres. Generators read them through rule(); no generator
+# holds a rule value as a literal.
+
+KIT = "ihp-sg13g2"
+GRID = 0.005
+DBU = 0.001
+
+# ----------------------------------------------------------------------------
+# Layers (GDS number, datatype)
+# ----------------------------------------------------------------------------
+
+LAYERS = {
+    "Activ":         (1, 0),
+    "GatPoly":       (5, 0),
+    "Cont":          (6, 0),
+    "nSD":           (7, 0),
+    "Metal1":        (8, 0),
+    "Metal1.pin":    (8, 2),
+    "Metal1.text":   (8, 25),
+    "Metal2":        (10, 0),
+    "Metal2.pin":    (10, 2),
+    "Metal2.text":   (10, 25),
+    "pSD":           (14, 0),
+    "Via1":          (19, 0),
+    "Via2":          (29, 0),
+    "Metal3":        (30, 0),
+    "Metal3.pin":    (30, 2),
+    "Metal3.text":   (30, 25),
+    "NWell":         (31, 0),
+    "ThickGateOx":   (44, 0),
+    "TEXT":          (63, 0),
+}
+
+METALS = ("Metal1", "Metal2", "Metal3")
+
+# ----------------------------------------------------------------------------
+# Rule values
+# ----------------------------------------------------------------------------
+
+RULES = {
+    # NWell
+    "NW.a":    0.62,
+    "NW.b":    0.62,
+    "NW.c1":   0.62,
+    "NW.d1":   0.62,
+    "NW.e":    0.24,
+    "NW.f":    0.24,
+    "NW.f1":   0.62,
+    # Activ
+    "Act.a":   0.15,
+    "Act.b":   0.21,
+    "Act.c":   0.23,
+    "Act.d":   0.122,
+    "Act.e":   0.15,
+    # ThickGateOx
+    "TGO.a":   0.27,
+    "TGO.b":   0.27,
+    "TGO.c":   0.34,
+    "TGO.d":   0.34,
+    "TGO.f":   0.86,
+    # GatPoly
+    "Gat.a":   0.13,
+    "Gat.a3":  0.45,
+    "Gat.a4":  0.40,
+    "Gat.b":   0.18,
+    "Gat.b1":  0.25,
+    "Gat.c":   0.18,
+    "Gat.d":   0.07,
+    "Gat.e":   0.09,
+    # pSD
+    "pSD.a":   0.31,
+    "pSD.b":   0.31,
+    "pSD.c":   0.18,
+    "pSD.c1":  0.03,
+    "pSD.d":   0.18,
+    "pSD.d1":  0.03,
+    "pSD.i1":  0.40,
+    "pSD.j1":  0.40,
+    "pSD.l":   0.25,
+    # Cont
+    "Cnt.a":   0.16,
+    "Cnt.b":   0.18,
+    "Cnt.b1":  0.20,
+    "Cnt.c":   0.07,
+    "Cnt.d":   0.07,
+    "Cnt.e":   0.14,
+    "Cnt.f":   0.11,
+    "Cnt.g1":  0.09,
+    "Cnt.g2":  0.09,
+    # Metal1
+    "M1.a":    0.16,
+    "M1.b":    0.18,
+    "M1.c":    0.00,
+    "M1.c1":   0.05,
+    "M1.d":    0.09,
+    "M1.e":    0.22,
+    # Metal2 to Metal5
+    "Mn.a":    0.20,
+    "Mn.b":    0.21,
+    "Mn.c":    0.005,
+    "Mn.c1":   0.05,
+    "Mn.d":    0.144,
+    "Mn.e":    0.24,
+    # Via1
+    "V1.a":    0.19,
+    "V1.b":    0.22,
+    "V1.b1":   0.29,
+    "V1.c":    0.01,
+    "V1.c1":   0.05,
+    # Via2 to Via4
+    "Vn.a":    0.19,
+    "Vn.b":    0.22,
+    "Vn.b1":   0.29,
+    "Vn.c":    0.005,
+    "Vn.c1":   0.05,
+    # Latch-up
+    "LU.a":    20.0,
+    "LU.b":    20.0,
+}
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+# least drawn width of one finger, as the kit's device library allows
+DEVICE_MIN_W = {"sg13_hv_nmos": 0.30, "sg13_hv_pmos": 0.30}
+
+# least L by rule name
+DEVICE_MIN_L_RULE = {"sg13_hv_nmos": "Gat.a3", "sg13_hv_pmos": "Gat.a4"}
+
+MOS_MODELS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
+
+
+class RuleError(ValueError):
+    """A parameter record breaks a layout rule or a generator limit."""
+
+
+def rule(name):
+    return RULES[name]
+
+
+def snap(value):
+    """Round a length in um to the 5 nm grid."""
+    return round(round(value / GRID) * GRID, 4)
+
+
+def snap_up(value):
+    """Round a length in um up to the 5 nm grid."""
+    steps = value / GRID
+    whole = round(steps)
+    if abs(steps - whole) < 1e-6:
+        return round(whole * GRID, 4)
+    import math
+    return round(math.ceil(steps) * GRID, 4)
+
+
+def check_kit(kit):
+    if kit != KIT:
+        raise RuleError(f"kit: '{kit}' is not supported; mekal draws for {KIT} only")
+
+# ----------------------------------------------------------------------------
+# Electrical figures ("SG13G2 Open Source Process Specification", 2.13, 2.15)
+# ----------------------------------------------------------------------------
+
+SHEET_OHM = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088}
+
+CUT_MAX_MA = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4}
+
+# spacing that the wiring layer keeps between shapes of different nets
+CONDUCTORS = {
+    "GatPoly": ("Gat.b", None, None),
+    "Metal1":  ("M1.b", "M1.e", 0.30),
+    "Metal2":  ("Mn.b", "Mn.e", 0.39),
+    "Metal3":  ("Mn.b", "Mn.e", 0.39),
+}
