@@ -11,6 +11,7 @@ from mekal.canvas import ShortError
 from mekal.netlist import write_text
 from mekal.primitives import GENERATORS
 from mekal.tech import RuleError
+from mekal.verify.ring import RingCheckError, check_ring
 
 
 def build(path, out):
@@ -38,18 +39,31 @@ def main(argv=None):
     command.add_argument("--out", default="build")
     command = commands.add_parser("list", help="print the record names of a sweep file")
     command.add_argument("sweep")
+    command = commands.add_parser("ring-check", help="check a lone guard-ring cell of a GDS file")
+    command.add_argument("gds")
+    command.add_argument("cell")
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.command == "build":
             names = build(arguments.sweep, arguments.out)
             print(f"mekal: wrote {len(names)} cells of {arguments.sweep} to {arguments.out}")
+        elif arguments.command == "ring-check":
+            failures = check_ring(arguments.gds, arguments.cell)
+            for failure in failures:
+                print(f"ring-check {arguments.cell}: {failure}")
+            if failures:
+                return 1
+            print(f"ring-check {arguments.cell}: pass")
         else:
             for _, record in sweep.load(arguments.sweep):
                 print(record.name)
     except sweep.SweepError as error:
         print(f"mekal: {error}", file=sys.stderr)
         return 1
+    except RingCheckError as error:
+        print(f"mekal: {error}", file=sys.stderr)
+        return 2
     return 0
 
 

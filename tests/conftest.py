@@ -1,0 +1,69 @@
+# ============================================================================
+# conftest.py : sweep records and written views shared by tests
+# ============================================================================
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from mekal import sweep
+from mekal.primitives import GENERATORS
+
+ROOT = Path(__file__).resolve().parents[1]
+SWEEP = ROOT / "designs" / "primitives" / "sweep.toml"
+CASES = Path(__file__).resolve().parent / "cases"
+
+# ----------------------------------------------------------------------------
+# Sweep records, by fixture name
+# ----------------------------------------------------------------------------
+
+RECORDS = sweep.load(SWEEP)
+
+SELECTIONS = {
+    "sweep_record":       lambda kind, record: True,
+    "pair_record":        lambda kind, record: kind == "diff_pair",
+    "ringed_pair_record": lambda kind, record: kind == "diff_pair" and record.ring,
+    "ring_record":        lambda kind, record: kind == "guard_ring",
+}
+
+
+def pytest_generate_tests(metafunc):
+    # a selection without records must fail at collection, not skip
+    for fixture, wanted in SELECTIONS.items():
+        if fixture in metafunc.fixturenames:
+            chosen = [record for kind, record in RECORDS if wanted(kind, record)]
+            if not chosen:
+                raise pytest.UsageError(f"{SWEEP} holds no record for {fixture}")
+            metafunc.parametrize(fixture, chosen, ids=[r.name for r in chosen])
+
+
+def kind_of(record):
+    for kind, (record_class, _) in GENERATORS.items():
+        if isinstance(record, record_class):
+            return kind
+    raise KeyError(type(record).__name__)
+
+
+# ----------------------------------------------------------------------------
+# Written views
+# ----------------------------------------------------------------------------
+
+
+@pytest.fixture(scope="session")
+def written_gds(tmp_path_factory):
+    """Generate a record once, write its GDS and return the read-back layout."""
+    folder = tmp_path_factory.mktemp("gds")
+    cache = {}
+
+    def read(record):
+        if record.name not in cache:
+            module = GENERATORS[kind_of(record)][1]
+            path = folder / f"{record.name}.gds"
+            module.generate(record).write(str(path))
+            layout = db.Layout()
+            layout.read(str(path))
+            cache[record.name] = layout
+        return cache[record.name]
+
+    return read

@@ -1,0 +1,131 @@
+# ============================================================================
+# test_templates.py : subcircuits rendered from the sweep records
+# ============================================================================
+
+import re
+
+import pytest
+
+from mekal.netlist import number
+from mekal.primitives import GENERATORS
+from mekal.primitives.diff_pair import SIDES, strip_nets
+
+from conftest import kind_of
+
+END_NETS = {"OUTP", "OUTN", "TAIL"}
+
+# ----------------------------------------------------------------------------
+# Deck reading
+# ----------------------------------------------------------------------------
+
+
+def deck(record):
+    module = GENERATORS[kind_of(record)][1]
+    lines = [line.strip() for line in module.netlist(record).splitlines()]
+    return [line for line in lines if line and not line.startswith("*")]
+
+
+def parameters(fields):
+    return dict(field.split("=", 1) for field in fields if "=" in field)
+
+
+def devices(lines, prefix):
+    return [line.split() for line in lines if re.match(rf"{prefix}\d*\s", line)]
+
+
+# ----------------------------------------------------------------------------
+# Every record
+# ----------------------------------------------------------------------------
+
+
+def test_subckt_ports(sweep_record):
+    lines = deck(sweep_record)
+    assert lines[0].split() == [".subckt", sweep_record.name] + sweep_record.ports
+
+
+def test_ends_closes(sweep_record):
+    lines = deck(sweep_record)
+    assert lines[-1].split() == [".ends", sweep_record.name]
+    assert sum(line.startswith(".subckt") for line in lines) == 1
+    assert sum(line.startswith(".ends") for line in lines) == 1
+
+
+def test_ring_ports(ring_record):
+    assert ring_record.ports == [ring_record.net]
+    assert ring_record.net == {"substrate": "VSS", "nwell": "VDD"}[ring_record.kind]
+
+
+# ----------------------------------------------------------------------------
+# Differential pair devices
+# ----------------------------------------------------------------------------
+
+
+def test_pair_ports(pair_record):
+    assert pair_record.ports == ["INP", "INN", "OUTP", "OUTN", "TAIL", "B"]
+
+
+def test_dummy_count(pair_record):
+    dummies = devices(deck(pair_record), "XD")
+    assert len(dummies) == 2 * pair_record.dummies * pair_record.rows
+
+
+def test_dummy_connections(pair_record):
+    dummies = devices(deck(pair_record), "XD")
+    assert dummies
+    for fields in dummies:
+        drain, gate, source, bulk = fields[1:5]
+        assert drain == source, fields
+        assert drain in END_NETS, fields
+        assert gate == bulk == "B", fields
+        assert fields[5] == pair_record.model, fields
+
+
+def test_dummy_nets_are_end_strips(pair_record):
+    expected = []
+    for pattern in pair_record.row_patterns():
+        strips = strip_nets(pattern)
+        expected += [strips[0], strips[-1]] * pair_record.dummies
+    drains = [fields[1] for fields in devices(deck(pair_record), "XD")]
+    assert sorted(drains) == sorted(expected)
+
+
+@pytest.mark.parametrize("side", ["A", "B"])
+def test_side_device(pair_record, side):
+    gate, drain = SIDES[side]
+    found = devices(deck(pair_record), f"X{side}")
+    assert len(found) == 1
+    fields = found[0]
+    assert fields[1:6] == [drain, gate, "TAIL", "B", pair_record.model]
+    values = parameters(fields[6:])
+    assert values["w"] == f"{number(pair_record.fingers * pair_record.w)}u"
+    assert values["l"] == f"{number(pair_record.l)}u"
+    assert values["ng"] == str(pair_record.fingers)
+
+
+# ----------------------------------------------------------------------------
+# Strip nets
+# ----------------------------------------------------------------------------
+
+PATTERNS = ["AB", "BA", "ABBA", "ABBAABBA", "ABBA" * 5,
+            "AABB", "BBAA", "AAABBB", "AAAABBBB", "BBBBAAAA"]
+
+
+def check_strips(pattern):
+    strips = strip_nets(list(pattern))
+    assert len(strips) == len(pattern) + 1
+    for index, side in enumerate(pattern):
+        drain = SIDES[side][1]
+        assert {strips[index], strips[index + 1]} == {drain, "TAIL"}, (pattern, strips)
+    for index in range(1, len(pattern)):
+        if pattern[index] != pattern[index - 1]:
+            assert strips[index] == "TAIL", (pattern, strips)
+
+
+@pytest.mark.parametrize("pattern", PATTERNS)
+def test_strip_nets(pattern):
+    check_strips(pattern)
+
+
+def test_strip_nets_of_sweep(pair_record):
+    for pattern in pair_record.row_patterns():
+        check_strips("".join(pattern))

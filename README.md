@@ -1,0 +1,57 @@
+# mekal
+
+mekal is a Python library of analog layout primitives for IHP SG13G2, written on
+klayout.db, and the circuits built from it. Every generator takes one parameter
+record and writes two views from it: the GDS layout, drawn device by device from
+the kit's layout rules, and the SPICE subcircuit, rendered from a Jinja2
+template. Its first user is the active rectifier of a four-element piezoelectric
+harvester.
+
+## Required tools
+
+The following must be installed on the machine.
+
+| tool | use |
+|------|-----|
+| `signoff` | the project's sign-off command (DRC, LVS, extraction and the specification's benches) |
+| ngspice 45, Magic, Netgen, KLayout | called by `signoff` and by the tests |
+| the ihp-sg13g2 kit under `$PDK_ROOT` | layers, rules and models |
+| Python 3.11 or later, GNU make | the library and its entry points |
+
+Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. A last
+line of `SIGNOFF OPEN` means that every failing item is listed in
+`signoff/pending`, which holds all that is not met or not built yet.
+
+## Set-up on a fresh machine
+
+Build every layout and netlist, then sign off:
+
+    make signoff
+
+Run the tests:
+
+    make test
+
+Both create a virtual environment in `.venv` and install the package with its
+test dependencies. CI runs both through `.ci/run`, which also prints
+`signoff/pending`.
+
+## Layout of the repository
+
+| path | contents |
+|------|----------|
+| `mekal/tech.py` | layers and rule values of SG13G2, by rule name |
+| `mekal/devices/` | hv MOS rows and via stacks |
+| `mekal/primitives/` | diff pair and guard rings |
+| `mekal/templates/` | one SPICE template per generator |
+| `mekal/verify/` | own layout checks |
+| `mekal/measure/` | own measurements |
+| `designs/primitives/sweep.toml` | the records of the release 0.1 primitives |
+| `benches/` | ngspice decks held to the specification |
+| `signoff/` | sign-off configurations, the locked limits and `pending` |
+| `doc/` | datasheets and the design review |
+
+`mekal build SWEEP` writes `build/gds/NAME.gds` and `build/spice/NAME.spice`
+for every record of a sweep file, and writes nothing when any record breaks a
+rule. `mekal ring-check GDS CELL` checks that a lone guard ring is one closed
+net that carries its label.
