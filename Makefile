@@ -8,7 +8,7 @@ BIN     := $(VENV)/bin
 SWEEPS  := designs/primitives/sweep.toml
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all setup build test signoff pending clean
+.PHONY: all setup build test rings signoff pending clean
 
 all: build
 
@@ -34,7 +34,15 @@ build: setup
 test: setup
 	$(BIN)/pytest
 
-signoff: build
+# signoff can't match a cell without devices, so lone rings get the own check
+rings: build
+	for sweep in $(SWEEPS); do \
+	    for cell in $$($(BIN)/mekal list --kind guard_ring $$sweep); do \
+	        $(BIN)/mekal ring-check build/gds/$$cell.gds $$cell || exit 1; \
+	    done; \
+	done
+
+signoff: build rings
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:

@@ -39,6 +39,7 @@ def main(argv=None):
     command.add_argument("--out", default="build")
     command = commands.add_parser("list", help="print the record names of a sweep file")
     command.add_argument("sweep")
+    command.add_argument("--kind", help="only the records of this generator")
     command = commands.add_parser("ring-check", help="check a lone guard-ring cell of a GDS file")
     command.add_argument("gds")
     command.add_argument("cell")
@@ -56,8 +57,9 @@ def main(argv=None):
                 return 1
             print(f"ring-check {arguments.cell}: pass")
         else:
-            for _, record in sweep.load(arguments.sweep):
-                print(record.name)
+            for kind, record in sweep.load(arguments.sweep):
+                if arguments.kind in (None, kind):
+                    print(record.name)
     except sweep.SweepError as error:
         print(f"mekal: {error}", file=sys.stderr)
         return 1

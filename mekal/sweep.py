@@ -14,11 +14,14 @@ class SweepError(ValueError):
     """A sweep file that is missing, garbled or holds a bad record."""
 
 
-def line_of(text, name):
+def line_of(text, name, occurrence=1):
     """Line of the record whose name is given, for messages."""
-    pattern = re.compile(r'^\s*name\s*=\s*["\']' + re.escape(str(name)) + r'["\']', re.M)
-    match = pattern.search(text)
-    return text.count("\n", 0, match.start()) + 1 if match else 1
+    pattern = re.compile(r'^[ \t]*name[ \t]*=[ \t]*["\']' + re.escape(str(name)) + r'["\']', re.M)
+    matches = list(pattern.finditer(text))
+    if not matches:
+        return 1
+    match = matches[min(occurrence, len(matches)) - 1]
+    return text.count("\n", 0, match.start()) + 1
 
 
 def load(path):
@@ -55,7 +58,7 @@ def load(path):
         fields = {f.name for f in dataclasses.fields(record_class)}
         for entry in entries:
             name = entry.get("name")
-            line = line_of(text, name) if name else text_line(text, kind)
+            line = line_of(text, name, 2 if name in names else 1) if name else text_line(text, kind)
             if not name:
                 raise SweepError(f"{path}:{line}: a [[{kind}]] record has no name")
             if name in names:
@@ -76,5 +79,5 @@ def load(path):
 
 
 def text_line(text, kind):
-    match = re.search(r"^\s*\[\[?\s*" + re.escape(kind) + r"\s*\]", text, re.M)
+    match = re.search(r"^[ \t]*\[\[?[ \t]*" + re.escape(kind) + r"[ \t]*\]", text, re.M)
     return text.count("\n", 0, match.start()) + 1 if match else 1

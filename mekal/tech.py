@@ -159,6 +159,22 @@ def snap_up(value):
     return round(math.ceil(steps) * GRID, 4)
 
 
+def check_count(name, value, least):
+    """A count parameter must be a whole number of at least least."""
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise RuleError(f"{name}: {value!r} is not a whole number")
+    if value < least:
+        raise RuleError(f"{name}: {value} is under {least}")
+
+
+def check_length(name, value):
+    """A length parameter must be a number in um on the 5 nm grid."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise RuleError(f"{name}: {value!r} is not a length in um")
+    if abs(snap(value) - value) > 1e-9:
+        raise RuleError(f"{name}: {value} um is off the 5 nm grid")
+
+
 def check_kit(kit):
     if kit != KIT:
         raise RuleError(f"kit: '{kit}' is not supported; mekal draws for {KIT} only")

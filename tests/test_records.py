@@ -55,6 +55,9 @@ PAIR_ACCEPTED = {
     "fingers_2_quad": dict(fingers=2, rows=2),
     "fingers_4_quad": dict(fingers=4, rows=2),
     "dummies_1":     dict(dummies=1),
+    "type_p":        dict(type="p", l=0.40),
+    "ring_width":    dict(ring_width=0.30),
+    "kit":           dict(kit="ihp-sg13g2"),
 }
 
 
@@ -97,6 +100,7 @@ RING_ACCEPTED = {
     "nw_inner_h":    dict(kind="nwell", inner_w=1.0, inner_h=0.21),
     "sub_area":      dict(kind="substrate", inner_w=0.56, inner_h=0.56),
     "nw_area":       dict(kind="nwell", inner_w=0.30, inner_h=0.50),
+    "kit":           dict(kit="ihp-sg13g2"),
 }
 
 

@@ -17,7 +17,7 @@ Bdiff diff 0 V = i(Vop) - i(Von)
 
 .control
 dc Vd -20.0005m 20m 5u
-meas dc trip find v(inp) when v(diff)=0
-let vos_uv = (trip - v(inn)[0]) * 1e6
+meas dc vos when v(diff)=0
+let vos_uv = vos * 1e6
 echo "vos_uv = $&vos_uv"
 .endc

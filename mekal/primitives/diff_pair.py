@@ -38,9 +38,11 @@ class DiffPair:
             raise tech.RuleError(f"type: '{self.type}' is not a device type (n or p)")
         model = self.model
         for name in ("w", "l", "ring_width"):
-            value = getattr(self, name)
-            if abs(tech.snap(value) - value) > 1e-9:
-                raise tech.RuleError(f"{name}: {value} um is off the 5 nm grid")
+            tech.check_length(name, getattr(self, name))
+        for name in ("fingers", "rows", "dummies"):
+            tech.check_count(name, getattr(self, name), 0)
+        if not isinstance(self.ring, bool):
+            raise tech.RuleError(f"ring: {self.ring!r} is neither true nor false")
         least_l = mos.least_l(model)
         if self.l < least_l - 1e-9:
             raise tech.RuleError(
@@ -165,6 +167,12 @@ def generate(record):
     kind = "substrate" if record.type == "n" else "nwell"
     outer = guard_ring.draw_ring(canvas, kind, inner, record.ring_width, "B",
                                  closed=record.ring)
+    reach = guard_ring.farthest_from_tie([r.activ for r in rows], canvas.ties)
+    latch_rule = "LU.b" if record.type == "n" else "LU.a"
+    if reach > tech.rule(latch_rule):
+        raise tech.RuleError(
+            f"fingers, w: a device lies up to {reach:.2f} um from its tie, over "
+            f"{tech.rule(latch_rule)} um ({latch_rule}); draw fewer or narrower fingers")
 
     # dummy gates out to the ring sides
     for row in rows:

@@ -31,6 +31,8 @@ class GuardRing:
 
     def __post_init__(self):
         tech.check_kit(self.kit)
+        for name in ("inner_w", "inner_h", "width"):
+            tech.check_length(name, getattr(self, name))
         if self.kind not in KINDS:
             raise tech.RuleError(
                 f"kind: '{self.kind}' is not a ring kind ({', '.join(KINDS)})")
@@ -108,6 +110,7 @@ def draw_ring(canvas, kind, inner, width, net, closed=True):
     else:
         sides[1] = (ox1, y1, x1, oy2)
         sides[2] = (x2, y1, ox2, oy2)
+    canvas.ties = getattr(canvas, "ties", []) + sides
     for box in sides:
         canvas.box("Activ", *box, net=net)
         canvas.box("Metal1", *box, net=net)
@@ -128,6 +131,31 @@ def draw_ring(canvas, kind, inner, width, net, closed=True):
     else:
         canvas.box("NWell", *via.grow(outer, tech.rule("NW.e")))
     return outer
+
+
+def farthest_from_tie(boxes, ties, step=0.25):
+    """Upper bound on the distance from a point of the boxes to the nearest tie.
+
+    The distance is sampled on a grid of step; since it changes by at most
+    the distance moved, half the sample diagonal is added to bound it.
+    """
+    worst = 0.0
+    for x1, y1, x2, y2 in boxes:
+        columns = max(1, int((x2 - x1) / step))
+        rows = max(1, int((y2 - y1) / step))
+        for i in range(columns + 1):
+            for j in range(rows + 1):
+                x = x1 + (x2 - x1) * i / columns
+                y = y1 + (y2 - y1) * j / rows
+                nearest = min(_distance(x, y, tie) for tie in ties)
+                worst = max(worst, nearest)
+    return worst + step * 0.5 * 2 ** 0.5
+
+
+def _distance(x, y, box):
+    dx = max(box[0] - x, x - box[2], 0.0)
+    dy = max(box[1] - y, y - box[3], 0.0)
+    return (dx * dx + dy * dy) ** 0.5
 
 
 def generate(record):

@@ -1,0 +1,3 @@
+# ============================================================================
+# empty.toml : a sweep file that holds no record
+# ============================================================================
