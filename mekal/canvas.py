@@ -24,6 +24,7 @@ class Canvas:
         self.layers = {}
         self.conductors = {layer: [] for layer in tech.CONDUCTORS}
         self.labels = []
+        self.ties = []
 
     # ------------------------------------------------------------------
     # Shapes

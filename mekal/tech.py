@@ -1,10 +1,10 @@
 # ============================================================================
 # tech.py : SG13G2 layers and layout rule values, by rule name
 # ============================================================================
-#
-# Values are from "SG13G2 Open Source Layout Rules" (Rev. 0.4), sections 2
-# and 5, in micrometres. Generators read them through rule(); no generator
-# holds a rule value as a literal.
+# Rule values in um from "SG13G2 Open Source Layout Rules" (Rev. 0.4),
+# sections 2, 5 and 7.2.
+
+import math
 
 KIT = "ihp-sg13g2"
 GRID = 0.005
@@ -155,7 +155,6 @@ def snap_up(value):
     whole = round(steps)
     if abs(steps - whole) < 1e-6:
         return round(whole * GRID, 4)
-    import math
     return round(math.ceil(steps) * GRID, 4)
 
 

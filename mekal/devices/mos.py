@@ -29,8 +29,12 @@ def bar_height():
 
 
 def strip_metal():
-    """Metal1 width on a strip: the Via1 cut with more than its side enclosure."""
-    return tech.snap_up(tech.rule("V1.a") + 2 * tech.rule("V1.c") + 0.05)
+    """Metal1 width on a strip: a contact with end-cap enclosure on both sides.
+
+    This also holds a Via1 cut with its side enclosure (V1.a, V1.c).
+    """
+    return tech.snap_up(max(tech.rule("Cnt.a") + 2 * tech.rule("M1.c1"),
+                            tech.rule("V1.a") + 2 * tech.rule("V1.c")))
 
 
 def track_width():

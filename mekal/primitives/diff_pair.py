@@ -12,7 +12,9 @@ from mekal.primitives import guard_ring
 
 PORTS = ["INP", "INN", "OUTP", "OUTN", "TAIL", "B"]
 SIDES = {"A": ("INP", "OUTP"), "B": ("INN", "OUTN")}
-TRUNK_GAP = 0.6
+# routing choices, in um
+TRUNK_GAP  = 0.6        # ring edge to the first Metal3 trunk
+PIN_LENGTH = 0.5        # Metal2 stub that carries a port label
 
 # ----------------------------------------------------------------------------
 # Record
@@ -191,7 +193,7 @@ def generate(record):
 def route(canvas, record, rows, outer):
     """Join the rows' Metal2 tracks and bring every port out."""
     half = mos.track_width() / 2
-    reach = tech.snap(TRUNK_GAP + 0.5)
+    reach = tech.snap(TRUNK_GAP + PIN_LENGTH)
     west = tech.snap(outer[0] - reach)
     east = tech.snap(outer[2] + reach)
 
@@ -208,14 +210,14 @@ def route(canvas, record, rows, outer):
                 span = row.track_span[net]
             x1, x2 = (end, span[1]) if end < span[0] else (span[0], end)
             canvas.box("Metal2", x1, yc - half, x2, yc + half, net=net, check=True)
-            tip = (end, yc - half, end + 0.5, yc + half) if end == west else \
-                  (end - 0.5, yc - half, end, yc + half)
+            tip = (end, yc - half, end + PIN_LENGTH, yc + half) if end == west else \
+                  (end - PIN_LENGTH, yc - half, end, yc + half)
             canvas.label(net, "Metal2", tip)
         return
 
     # quad: Metal3 trunks join the two rows
     axis = tech.snap((rows[0].activ[0] + rows[0].activ[2]) / 2)
-    trunk_pitch = tech.snap(mos.track_pitch() + 0.2)
+    trunk_pitch = tech.snap(2 * mos.track_pitch())
     trunks = {
         "INP":  tech.snap(outer[0] - TRUNK_GAP - trunk_pitch),
         "OUTP": tech.snap(outer[0] - TRUNK_GAP),
@@ -251,7 +253,7 @@ def route(canvas, record, rows, outer):
     yc = (box[1] + box[3]) / 2
     x1 = min(box[0], rows[1].bar_track["INN"][0])
     canvas.box("Metal2", x1, yc - half, east, yc + half, net="INN", check=True)
-    canvas.label("INN", "Metal2", (east - 0.5, yc - half, east, yc + half))
+    canvas.label("INN", "Metal2", (east - PIN_LENGTH, yc - half, east, yc + half))
 
 
 # ----------------------------------------------------------------------------

@@ -110,7 +110,7 @@ def draw_ring(canvas, kind, inner, width, net, closed=True):
     else:
         sides[1] = (ox1, y1, x1, oy2)
         sides[2] = (x2, y1, ox2, oy2)
-    canvas.ties = getattr(canvas, "ties", []) + sides
+    canvas.ties += sides
     for box in sides:
         canvas.box("Activ", *box, net=net)
         canvas.box("Metal1", *box, net=net)
