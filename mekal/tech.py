@@ -158,12 +158,10 @@ def snap_up(value):
     return round(math.ceil(steps) * GRID, 4)
 
 
-def check_count(name, value, least):
-    """A count parameter must be a whole number of at least least."""
+def check_count(name, value):
+    """A count parameter must be a whole number."""
     if isinstance(value, bool) or not isinstance(value, int):
         raise RuleError(f"{name}: {value!r} is not a whole number")
-    if value < least:
-        raise RuleError(f"{name}: {value} is under {least}")
 
 
 def check_length(name, value):

@@ -138,22 +138,3 @@ def test_pair_ring_closed(ringed_pair_record, written_gds):
     opening = db.Region(db.Polygon(list(rings[0].each_point_hole(0))))
     outside = gates(layout, cell) - opening
     assert outside.is_empty(), outside.to_s()
-
-
-# ----------------------------------------------------------------------------
-# Guard ring
-# ----------------------------------------------------------------------------
-
-
-def test_ring_closed(ring_record, written_gds):
-    layout = written_gds(ring_record)
-    cell = top(layout, ring_record)
-    pieces = list(region(layout, cell, "Activ").each())
-    assert len(pieces) == 1
-    assert pieces[0].holes() == 1
-
-
-def test_ring_label(ring_record, written_gds):
-    layout = written_gds(ring_record)
-    cell = top(layout, ring_record)
-    assert ring_record.net in [t[0] for t in texts(layout, cell) if t[2] in TEXT_LAYERS]

@@ -61,21 +61,6 @@ PAIR_ACCEPTED = {
 }
 
 
-@pytest.mark.parametrize("change, parameter, wording", PAIR_REFUSED.values(),
-                         ids=PAIR_REFUSED.keys())
-def test_pair_refused(change, parameter, wording):
-    with pytest.raises(RuleError) as caught:
-        DiffPair(**{**PAIR, **change})
-    assert_names(str(caught.value), parameter, wording)
-
-
-@pytest.mark.parametrize("change", PAIR_ACCEPTED.values(), ids=PAIR_ACCEPTED.keys())
-def test_pair_accepted(change):
-    record = DiffPair(**{**PAIR, **change})
-    for name, value in change.items():
-        assert getattr(record, name) == value
-
-
 # ----------------------------------------------------------------------------
 # Guard ring
 # ----------------------------------------------------------------------------
@@ -104,17 +89,23 @@ RING_ACCEPTED = {
 }
 
 
-@pytest.mark.parametrize("change, parameter, wording", RING_REFUSED.values(),
-                         ids=RING_REFUSED.keys())
-def test_ring_refused(change, parameter, wording):
+REFUSED = {**{f"pair_{k}": (DiffPair, PAIR, *v) for k, v in PAIR_REFUSED.items()},
+           **{f"ring_{k}": (GuardRing, RING, *v) for k, v in RING_REFUSED.items()}}
+ACCEPTED = {**{f"pair_{k}": (DiffPair, PAIR, v) for k, v in PAIR_ACCEPTED.items()},
+            **{f"ring_{k}": (GuardRing, RING, v) for k, v in RING_ACCEPTED.items()}}
+
+
+@pytest.mark.parametrize("record_class, base, change, parameter, wording", REFUSED.values(),
+                         ids=REFUSED.keys())
+def test_refused(record_class, base, change, parameter, wording):
     with pytest.raises(RuleError) as caught:
-        GuardRing(**{**RING, **change})
+        record_class(**{**base, **change})
     assert_names(str(caught.value), parameter, wording)
 
 
-@pytest.mark.parametrize("change", RING_ACCEPTED.values(), ids=RING_ACCEPTED.keys())
-def test_ring_accepted(change):
-    record = GuardRing(**{**RING, **change})
+@pytest.mark.parametrize("record_class, base, change", ACCEPTED.values(), ids=ACCEPTED.keys())
+def test_accepted(record_class, base, change):
+    record = record_class(**{**base, **change})
     for name, value in change.items():
         assert getattr(record, name) == value
 

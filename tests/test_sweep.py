@@ -102,6 +102,15 @@ def test_sweep_holds_every_generator():
 # ----------------------------------------------------------------------------
 
 
+def refused(capsys, path, tmp_path):
+    """Standard error of a build that must fail and write nothing."""
+    out = tmp_path / "out"
+    code, _, err = run(capsys, "build", path, "--out", out)
+    assert code == 1, err
+    assert not out.exists() or not any(out.iterdir())
+    return err
+
+
 def test_missing_file(tmp_path, capsys):
     path = tmp_path / "absent.toml"
     out = tmp_path / "out"
@@ -113,59 +122,47 @@ def test_missing_file(tmp_path, capsys):
 
 def test_garbled_file(tmp_path, capsys):
     path = case("garbled.toml")
-    code, _, err = run(capsys, "build", path, "--out", tmp_path / "out")
-    assert code == 1
+    err = refused(capsys, path, tmp_path)
     assert f"{path}:7:" in err, err
-    assert not (tmp_path / "out").exists()
 
 
 def test_empty_file(tmp_path, capsys):
     path = case("empty.toml")
-    code, _, err = run(capsys, "build", path, "--out", tmp_path / "out")
-    assert code == 1
+    err = refused(capsys, path, tmp_path)
     assert str(path) in err
-    assert not (tmp_path / "out").exists()
 
 
 def test_unknown_generator(tmp_path, capsys):
     path = case("unknown_generator.toml")
-    code, _, err = run(capsys, "build", path, "--out", tmp_path / "out")
-    assert code == 1
+    err = refused(capsys, path, tmp_path)
     assert "level_shifter" in err
     first, last = span(path, "[[level_shifter]]")
     assert first <= reported_line(err, path) <= last, err
-    assert not (tmp_path / "out").exists()
 
 
 def test_unknown_parameter(tmp_path, capsys):
     path = case("unknown_parameter.toml")
-    code, _, err = run(capsys, "build", path, "--out", tmp_path / "out")
-    assert code == 1
+    err = refused(capsys, path, tmp_path)
     assert "finger" in err and "case_pair" in err
     first, last = span(path, "finger  =")
     assert first <= reported_line(err, path) <= last, err
-    assert not (tmp_path / "out").exists()
 
 
 def test_duplicate_name(tmp_path, capsys):
     path = case("duplicate_name.toml")
-    code, _, err = run(capsys, "build", path, "--out", tmp_path / "out")
-    assert code == 1
+    err = refused(capsys, path, tmp_path)
     assert "case_twice" in err
     line = reported_line(err, path)
     records = [span(path, 'kind    = "substrate"'), span(path, 'kind    = "nwell"')]
     assert any(first <= line <= last for first, last in records), err
-    assert not (tmp_path / "out").exists()
 
 
 @pytest.mark.parametrize("name, parameter", [("float_fingers.toml", "fingers"),
                                              ("float_dummies.toml", "dummies")])
 def test_float_count(tmp_path, capsys, name, parameter):
     path = case(name)
-    code, _, err = run(capsys, "build", path, "--out", tmp_path / "out")
-    assert code == 1
+    err = refused(capsys, path, tmp_path)
     assert str(path) in err and parameter in err, err
-    assert not (tmp_path / "out").exists()
 
 
 # ----------------------------------------------------------------------------
@@ -175,19 +172,11 @@ def test_float_count(tmp_path, capsys, name, parameter):
 
 def test_rule_broken_message(tmp_path, capsys):
     path = case("rule_broken.toml")
-    code, _, err = run(capsys, "build", path, "--out", tmp_path / "out")
-    assert code == 1
+    err = refused(capsys, path, tmp_path)
     assert "case_short_l" in err
     assert "l: 0.445" in err and "Gat.a3" in err, err
     first, last = span(path, '"case_short_l"')
     assert first <= reported_line(err, path) <= last, err
-
-
-def test_rule_broken_writes_nothing(tmp_path, capsys):
-    out = tmp_path / "out"
-    code, _, _ = run(capsys, "build", case("rule_broken.toml"), "--out", out)
-    assert code == 1
-    assert not out.exists() or not any(out.iterdir())
 
 
 def test_rule_broken_keeps_earlier_views(tmp_path, capsys):

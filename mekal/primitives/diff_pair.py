@@ -42,7 +42,7 @@ class DiffPair:
         for name in ("w", "l", "ring_width"):
             tech.check_length(name, getattr(self, name))
         for name in ("fingers", "rows", "dummies"):
-            tech.check_count(name, getattr(self, name), 0)
+            tech.check_count(name, getattr(self, name))
         if not isinstance(self.ring, bool):
             raise tech.RuleError(f"ring: {self.ring!r} is neither true nor false")
         least_l = mos.least_l(model)
