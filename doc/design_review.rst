@@ -13,6 +13,8 @@ Section 3 holds three further cases from a second reading of the plan, each with
 At present only the foundation of release 0.1 is built.
 It contains the sg13_hv MOS row generator, the guard rings, the common-centroid diff pair (``mekal/primitives/diff_pair.py``) with its template and sweep, and ``signoff/primitives.toml`` with the ``pair_offset`` bench.
 None of the fixes below eases a limit of the specification.
+The figures in sections 2 and 3 are those given by the review of the plan and by the second reading of it.
+None of them comes from a run of this project, because the rectifier is not built yet.
 
 2 Findings of the review of the plan
 ------------------------------------
