@@ -40,7 +40,7 @@ def main(argv=None):
     command = commands.add_parser("list", help="print the record names of a sweep file")
     command.add_argument("sweep")
     command.add_argument("--kind", help="only the records of this generator")
-    command = commands.add_parser("ring-check", help="check a lone guard-ring cell of a GDS file")
+    command = commands.add_parser("ring-check", help="check the guard ring of a ring cell in a GDS file")
     command.add_argument("gds")
     command.add_argument("cell")
     arguments = parser.parse_args(argv)

@@ -23,8 +23,9 @@ RECORDS = sweep.load(SWEEP)
 SELECTIONS = {
     "sweep_record":       lambda kind, record: True,
     "pair_record":        lambda kind, record: kind == "diff_pair",
-    "ringed_pair_record": lambda kind, record: kind == "diff_pair" and record.ring,
+    "ringed_record":      lambda kind, record: kind == "guard_ring" or record.ring,
     "ring_record":        lambda kind, record: kind == "guard_ring",
+    "mos_record":         lambda kind, record: kind == "diff_pair" or record.device,
 }
 
 
@@ -36,6 +37,11 @@ def pytest_generate_tests(metafunc):
             if not chosen:
                 raise pytest.UsageError(f"{SWEEP} holds no record for {fixture}")
             metafunc.parametrize(fixture, chosen, ids=[r.name for r in chosen])
+
+
+def device_type(record):
+    """n or p, of a pair or of a ring's guarded row."""
+    return record.type if kind_of(record) == "diff_pair" else record.device
 
 
 def kind_of(record):

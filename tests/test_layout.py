@@ -6,6 +6,8 @@ import klayout.db as db
 
 from mekal import tech
 
+from conftest import device_type, kind_of
+
 GRID_DBU = 5
 TEXT_LAYERS = {(8, 25): (8, 0), (10, 25): (10, 0), (30, 25): (30, 0)}
 
@@ -97,29 +99,32 @@ def test_port_labels(sweep_record, written_gds):
 
 
 # ----------------------------------------------------------------------------
-# Differential pair
+# MOS rows of pairs and guarded rings
 # ----------------------------------------------------------------------------
 
 
-def test_gate_count(pair_record, written_gds):
-    layout = written_gds(pair_record)
-    cell = top(layout, pair_record)
-    expected = 2 * pair_record.fingers + 2 * pair_record.dummies * pair_record.rows
+def test_gate_count(mos_record, written_gds):
+    layout = written_gds(mos_record)
+    cell = top(layout, mos_record)
+    if kind_of(mos_record) == "diff_pair":
+        expected = 2 * mos_record.fingers + 2 * mos_record.dummies * mos_record.rows
+    else:
+        expected = mos_record.fingers + 2
     assert gates(layout, cell).count() == expected
 
 
-def test_thick_oxide_over_gates(pair_record, written_gds):
-    layout = written_gds(pair_record)
-    cell = top(layout, pair_record)
+def test_thick_oxide_over_gates(mos_record, written_gds):
+    layout = written_gds(mos_record)
+    cell = top(layout, mos_record)
     bare = gates(layout, cell) - region(layout, cell, "ThickGateOx")
     assert bare.is_empty(), bare.to_s()
 
 
-def test_wells(pair_record, written_gds):
-    layout = written_gds(pair_record)
-    cell = top(layout, pair_record)
+def test_wells(mos_record, written_gds):
+    layout = written_gds(mos_record)
+    cell = top(layout, mos_record)
     nwell = region(layout, cell, "NWell")
-    if pair_record.type == "p":
+    if device_type(mos_record) == "p":
         devices = region(layout, cell, "Activ").interacting(gates(layout, cell))
         assert not devices.is_empty()
         bare = devices - nwell
@@ -129,12 +134,25 @@ def test_wells(pair_record, written_gds):
         assert inside.is_empty(), inside.to_s()
 
 
-def test_pair_ring_closed(ringed_pair_record, written_gds):
-    layout = written_gds(ringed_pair_record)
-    cell = top(layout, ringed_pair_record)
+def outermost_ring(layout, cell):
     rings = [p for p in region(layout, cell, "Activ").each() if p.holes() > 0]
-    assert len(rings) == 1
-    assert rings[0].holes() == 1
-    opening = db.Region(db.Polygon(list(rings[0].each_point_hole(0))))
+    assert rings
+    return max(rings, key=lambda polygon: polygon.bbox().area())
+
+
+def test_ring_encloses_gates(ringed_record, written_gds):
+    layout = written_gds(ringed_record)
+    cell = top(layout, ringed_record)
+    ring = outermost_ring(layout, cell)
+    assert ring.holes() == 1
+    opening = db.Region(db.Polygon(list(ring.each_point_hole(0))))
     outside = gates(layout, cell) - opening
     assert outside.is_empty(), outside.to_s()
+
+
+def test_ring_count(ringed_record, written_gds):
+    layout = written_gds(ringed_record)
+    cell = top(layout, ringed_record)
+    rings = [p for p in region(layout, cell, "Activ").each() if p.holes() > 0]
+    own_tie = kind_of(ringed_record) == "guard_ring" and ringed_record.own_tie
+    assert len(rings) == (2 if own_tie else 1)

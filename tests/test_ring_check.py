@@ -96,11 +96,20 @@ def test_two_holes_fail(tmp_path):
     assert any("2 holes" in failure for failure in failures), failures
 
 
-def test_stray_contact_fails(tmp_path):
+def test_floating_contact_fails(tmp_path):
     canvas = guard_ring.generate(small("substrate"))
     canvas.box("Cont", 0.9, 0.9, 1.06, 1.06)
     failures = failures_of(canvas, tmp_path)
-    assert any("not inside the ring's Activ" in failure for failure in failures), failures
+    assert any("on neither Activ nor GatPoly" in failure for failure in failures), failures
+
+
+def test_contact_off_the_ring_fails(tmp_path):
+    record = small("substrate")
+    canvas = guard_ring.generate(record)
+    canvas.box("Cont", -record.width - 0.08, 1.07, -record.width + 0.08, 1.23)
+    failures = failures_of(canvas, tmp_path)
+    assert any("1 contact is not inside the ring's Activ" in failure
+               for failure in failures), failures
 
 
 def test_extra_metal_fails(tmp_path):
@@ -126,7 +135,18 @@ def test_two_labels_fail(tmp_path):
     top = (0.0, record.inner_h, record.inner_w, record.inner_h + record.width)
     canvas.label(record.net, "Metal1", top)
     failures = failures_of(canvas, tmp_path)
-    assert any("2 port labels" in failure for failure in failures), failures
+    assert any("2 port labels on the ring" in failure for failure in failures), failures
+
+
+def test_label_over_ring_on_other_metal_fails(tmp_path):
+    record = small("substrate")
+    canvas = guard_ring.generate(record)
+    top = (0.0, record.inner_h, record.inner_w, record.inner_h + record.width)
+    canvas.box("Metal2", *top)
+    canvas.label("OTHER", "Metal2", top)
+    failures = failures_of(canvas, tmp_path)
+    assert any("OTHER" in failure and "Metal2.text" in failure
+               for failure in failures), failures
 
 
 @pytest.mark.parametrize("kind", KINDS)
@@ -136,6 +156,57 @@ def test_no_implant_or_well_fails(kind, tmp_path):
     clear(canvas, "NWell")
     failures = failures_of(canvas, tmp_path)
     assert any("neither pSD nor NWell" in failure for failure in failures), failures
+
+
+# ----------------------------------------------------------------------------
+# Rings around a device
+# ----------------------------------------------------------------------------
+
+GUARDED = {
+    "sub_n": dict(kind="substrate", device="n"),
+    "nw_p":  dict(kind="nwell", device="p"),
+    "sub_p": dict(kind="substrate", device="p"),
+    "nw_n":  dict(kind="nwell", device="n"),
+}
+
+
+def guarded(kind, device):
+    return GuardRing(name=f"guard_{kind}_{device}", kind=kind, inner_w=12.0, inner_h=9.0,
+                     device=device, w=1.0, l=0.5, fingers=3)
+
+
+@pytest.mark.parametrize("values", GUARDED.values(), ids=GUARDED.keys())
+def test_guarded_ring_passes(values, tmp_path):
+    assert failures_of(guard_ring.generate(guarded(**values)), tmp_path) == []
+
+
+@pytest.mark.parametrize("values", GUARDED.values(), ids=GUARDED.keys())
+def test_guarded_ring_gap_fails(values, tmp_path):
+    record = guarded(**values)
+    canvas = guard_ring.generate(record)
+    x = record.inner_w
+    cut(canvas, (x - 0.1, 4.0, x + record.width + 0.1, 4.005))
+    failures = failures_of(canvas, tmp_path)
+    assert any("no hole" in failure for failure in failures), failures
+
+
+def test_guarded_piece_across_ring_fails(tmp_path):
+    record = guarded("substrate", "n")
+    canvas = guard_ring.generate(record)
+    canvas.box("Metal2", 5.0, 3.0, 5.3, record.inner_h + 3.0)
+    canvas.box("Metal1", 5.0, record.inner_h + 2.0, 5.3, record.inner_h + 3.0)
+    failures = failures_of(canvas, tmp_path)
+    assert any("extra piece of Metal1" in failure for failure in failures), failures
+
+
+def test_guarded_well_side_missing_fails(tmp_path):
+    record = guarded("nwell", "n")
+    canvas = guard_ring.generate(record)
+    shapes = canvas.cell.shapes(canvas.layer("NWell"))
+    right = max(shapes.each(), key=lambda shape: shape.dbox.left)
+    shapes.erase(right)
+    failures = failures_of(canvas, tmp_path)
+    assert any("NWell leaves" in failure for failure in failures), failures
 
 
 # ----------------------------------------------------------------------------

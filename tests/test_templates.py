@@ -9,6 +9,7 @@ import pytest
 from mekal.netlist import number
 from mekal.primitives import GENERATORS
 from mekal.primitives.diff_pair import SIDES, strip_nets
+from mekal.primitives.guard_ring import GuardRing
 
 from conftest import kind_of
 
@@ -51,8 +52,44 @@ def test_ends_closes(sweep_record):
 
 
 def test_ring_ports(ring_record):
-    assert ring_record.ports == [ring_record.net]
     assert ring_record.net == {"substrate": "VSS", "nwell": "VDD"}[ring_record.kind]
+    tie = ["B"] if ring_record.own_tie else []
+    assert ring_record.ports == ["D", "G", "S"] + tie + [ring_record.net]
+
+
+def test_ring_without_device():
+    record = GuardRing("lone", "substrate", 1.0, 1.0)
+    lines = deck(record)
+    assert lines == [".subckt lone VSS", ".ends lone"]
+
+
+# ----------------------------------------------------------------------------
+# Guarded device
+# ----------------------------------------------------------------------------
+
+
+def test_ring_device(ring_record):
+    found = devices(deck(ring_record), "XM")
+    assert len(found) == 1
+    fields = found[0]
+    bulk = "B" if ring_record.own_tie else ring_record.net
+    assert fields[1:6] == ["D", "G", "S", bulk, ring_record.model]
+    values = parameters(fields[6:])
+    assert values["w"] == f"{number(ring_record.fingers * ring_record.w)}u"
+    assert values["l"] == f"{number(ring_record.l)}u"
+    assert values["ng"] == str(ring_record.fingers)
+
+
+def test_ring_dummies(ring_record):
+    dummies = devices(deck(ring_record), "XD")
+    bulk = "B" if ring_record.own_tie else ring_record.net
+    last = "S" if ring_record.fingers % 2 == 0 else "D"
+    assert sorted(fields[1] for fields in dummies) == sorted(["S", last])
+    for fields in dummies:
+        drain, gate, source, body = fields[1:5]
+        assert drain == source, fields
+        assert gate == body == bulk, fields
+        assert fields[5] == ring_record.model, fields
 
 
 # ----------------------------------------------------------------------------

@@ -160,30 +160,15 @@ def generate(record):
     mos.implants(canvas, record.model, activ)
 
     # ring or tie around the rows
-    over = max(tech.rule("TGO.a"), tech.rule("TGO.c"))
-    left = min(r.activ[0] for r in rows) - over
-    right = max(r.activ[2] for r in rows) + over
-    low = min(min(r.activ[1] - over, min(b[1] for b in r.bars.values())) for r in rows)
-    high = max(max(r.activ[3] + over, max(b[3] for b in r.bars.values())) for r in rows)
-    inner = via.grow((left, low, right, high), tech.rule("TGO.b"))
+    inner = guard_ring.clearance(rows)
     kind = "substrate" if record.type == "n" else "nwell"
     outer = guard_ring.draw_ring(canvas, kind, inner, record.ring_width, "B",
                                  closed=record.ring)
-    reach = guard_ring.farthest_from_tie([r.activ for r in rows], canvas.ties)
-    latch_rule = "LU.b" if record.type == "n" else "LU.a"
-    if reach > tech.rule(latch_rule):
-        raise tech.RuleError(
-            f"fingers, w: a device lies up to {reach:.2f} um from its tie, over "
-            f"{tech.rule(latch_rule)} um ({latch_rule}); draw fewer or narrower fingers")
+    guard_ring.check_latchup(record.type, [r.activ for r in rows], canvas.ties)
 
     # dummy gates out to the ring sides
     for row in rows:
-        middle = (row.activ[0] + row.activ[2]) / 2
-        for pad in row.dummy_pads:
-            if pad[2] < middle:
-                canvas.box("Metal1", inner[0], pad[1], pad[2], pad[3], net="B", check=True)
-            else:
-                canvas.box("Metal1", pad[0], pad[1], inner[2], pad[3], net="B", check=True)
+        guard_ring.tie_dummies(canvas, row, inner, "B")
 
     route(canvas, record, rows, outer)
     canvas.label("B", "Metal1", (outer[0], outer[1], outer[2], inner[1]))

@@ -6,10 +6,14 @@ from dataclasses import dataclass
 
 from mekal import tech
 from mekal.canvas import Canvas
-from mekal.devices import via
+from mekal.devices import mos, via
 from mekal.netlist import render
 
-KINDS = {"substrate": "VSS", "nwell": "VDD"}
+KINDS        = {"substrate": "VSS", "nwell": "VDD"}
+BULK_KIND    = {"n": "substrate", "p": "nwell"}
+DEVICE_PORTS = ["D", "G", "S"]
+OWN_TIE      = "B"          # the device's own tie where the ring is not its bulk
+TRACKS       = ["S", "D"]   # Metal2 tracks over the row, bottom to top
 
 # ----------------------------------------------------------------------------
 # Record
@@ -27,6 +31,10 @@ class GuardRing:
     inner_w: float
     inner_h: float
     width: float = 0.30
+    device: str = ""
+    w: float = 0.0
+    l: float = 0.0
+    fingers: int = 0
     kit: str = tech.KIT
 
     def __post_init__(self):
@@ -41,14 +49,50 @@ class GuardRing:
                 f"width: {self.width} um is under {least_width()} um, one contact "
                 f"with its Activ enclosure (Cnt.a, Cnt.c)")
         check_inner(self.kind, self.inner_w, self.inner_h)
+        if self.device == "":
+            for name in ("w", "l", "fingers"):
+                if getattr(self, name) != 0:
+                    raise tech.RuleError(f"{name}: given for a ring without a device")
+            return
+        check_device(self)
+        need_w, need_h = guarded_size(self)
+        if self.inner_w < need_w - 1e-9 or self.inner_h < need_h - 1e-9:
+            raise tech.RuleError(
+                f"inner_w, inner_h: the opening of {self.inner_w} x {self.inner_h} um "
+                f"can't hold the {self.model} row, which needs {need_w} x {need_h} um "
+                f"with its clearance (TGO.b{', NW.e, NW.f' if self.own_tie else ''})")
 
     @property
     def net(self):
         return KINDS[self.kind]
 
     @property
+    def model(self):
+        return tech.MOS_MODELS[self.device] if self.device else None
+
+    @property
+    def own_tie(self):
+        """The device sits in a tie ring of its own inside this one."""
+        return bool(self.device) and BULK_KIND[self.device] != self.kind
+
+    @property
+    def bulk(self):
+        return OWN_TIE if self.own_tie else self.net
+
+    @property
     def ports(self):
-        return [self.net]
+        if not self.device:
+            return [self.net]
+        return DEVICE_PORTS + ([OWN_TIE] if self.own_tie else []) + [self.net]
+
+    def strips(self):
+        """Net of each diffusion strip, end dummies included."""
+        core = ["S" if index % 2 == 0 else "D" for index in range(self.fingers + 1)]
+        return [core[0]] + core + [core[-1]]
+
+    def dummy_nets(self):
+        strips = self.strips()
+        return [strips[0], strips[-1]]
 
 
 def check_inner(kind, inner_w, inner_h):
@@ -73,6 +117,60 @@ def check_inner(kind, inner_w, inner_h):
             f"enclosed area {area} um2 ({area_rule})")
 
 
+def check_device(record):
+    """The guarded row: a known type, a legal L and room for its tracks."""
+    if record.device not in tech.MOS_MODELS:
+        raise tech.RuleError(
+            f"device: '{record.device}' is not a device type (n, p, or \"\" for none)")
+    model = record.model
+    for name in ("w", "l"):
+        tech.check_length(name, getattr(record, name))
+    tech.check_count("fingers", record.fingers)
+    if record.fingers < 1:
+        raise tech.RuleError(f"fingers: {record.fingers}; the row needs at least one finger")
+    least_l = mos.least_l(model)
+    if record.l < least_l - 1e-9:
+        raise tech.RuleError(
+            f"l: {record.l} um is under {least_l} um, the least L of {model} "
+            f"({tech.DEVICE_MIN_L_RULE[model]})")
+    tracks = mos.least_w_for_tracks(len(TRACKS))
+    if record.w < tracks - 1e-9:
+        raise tech.RuleError(
+            f"w: {record.w} um can't hold the two Metal2 tracks of the row over its "
+            f"fingers (Mn.a, Mn.b, V1.c1); the least is {tracks} um")
+
+
+def clearance(rows):
+    """Box around rows that keeps another tie's Activ out of their thick oxide."""
+    over = max(tech.rule("TGO.a"), tech.rule("TGO.c"))
+    left = min(row.activ[0] for row in rows) - over
+    right = max(row.activ[2] for row in rows) + over
+    low = min(min(row.activ[1] - over, min(b[1] for b in row.bars.values())) for row in rows)
+    high = max(max(row.activ[3] + over, max(b[3] for b in row.bars.values())) for row in rows)
+    return via.grow((left, low, right, high), tech.rule("TGO.b"))
+
+
+def tie_gap():
+    """Outer ring's opening beyond an own tie ring of the other kind."""
+    return tech.snap(tech.rule("NW.e") + tech.rule("NW.f"))
+
+
+def draw_device(canvas, record, x0, y0):
+    """The guarded row with its Activ at (x0, y0); returns the row."""
+    gates = [mos.DUMMY] + ["G"] * record.fingers + [mos.DUMMY]
+    spec = mos.RowSpec(record.model, record.w, record.l, gates, record.strips(), top="G",
+                       off=record.bulk, tracks=TRACKS)
+    return mos.draw_row(canvas, spec, x0, y0)
+
+
+def guarded_size(record):
+    """Width and height of the opening that the device and its own tie need."""
+    box = clearance([draw_device(Canvas("scratch"), record, 0.0, 0.0)])
+    if record.own_tie:
+        box = via.grow(box, record.width + tie_gap())
+    return tech.snap(box[2] - box[0]), tech.snap(box[3] - box[1])
+
+
 # ----------------------------------------------------------------------------
 # Drawing
 # ----------------------------------------------------------------------------
@@ -92,10 +190,12 @@ def contact_row(canvas, x1, y1, x2, y2):
         via.draw_cuts(canvas, "Activ", (x1 + x2) / 2, (y1 + y2) / 2, 1, count)
 
 
-def draw_ring(canvas, kind, inner, width, net, closed=True):
+def draw_ring(canvas, kind, inner, width, net, closed=True, filled=True):
     """A ring of contacted Activ around inner; returns its outer box.
 
     closed=False leaves the top side out, which gives a tie on three sides.
+    filled=False keeps an N-well ring's well off the opening, so that it
+    can guard NMOS devices.
     """
     x1, y1, x2, y2 = inner
     outer = via.grow(inner, width)
@@ -128,8 +228,11 @@ def draw_ring(canvas, kind, inner, width, net, closed=True):
         margin = tech.rule("pSD.c1")
         for box in sides:
             canvas.box("pSD", *via.grow(box, margin))
-    else:
+    elif filled:
         canvas.box("NWell", *via.grow(outer, tech.rule("NW.e")))
+    else:
+        canvas.frame("NWell", via.grow(outer, tech.rule("NW.e")),
+                     via.grow(inner, -tech.rule("NW.e")))
     return outer
 
 
@@ -158,13 +261,65 @@ def _distance(x, y, box):
     return (dx * dx + dy * dy) ** 0.5
 
 
+def check_latchup(device_type, activs, ties):
+    """Every point of the devices' Activ lies within LU.a or LU.b of a tie."""
+    reach = farthest_from_tie(activs, ties)
+    latch_rule = "LU.b" if device_type == "n" else "LU.a"
+    if reach > tech.rule(latch_rule):
+        raise tech.RuleError(
+            f"fingers, w: a device lies up to {reach:.2f} um from its tie, over "
+            f"{tech.rule(latch_rule)} um ({latch_rule}); draw fewer or narrower fingers")
+
+
+def tie_dummies(canvas, row, inner, net):
+    """Metal1 from each dummy gate pad out to the tie ring's nearer side."""
+    middle = (row.activ[0] + row.activ[2]) / 2
+    for pad in row.dummy_pads:
+        if pad[2] < middle:
+            canvas.box("Metal1", inner[0], pad[1], pad[2], pad[3], net=net, check=True)
+        else:
+            canvas.box("Metal1", pad[0], pad[1], inner[2], pad[3], net=net, check=True)
+
+
+# ----------------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------------
+
+
 def generate(record):
-    """Draw the ring cell and return its canvas."""
+    """Draw the ring cell, with its device centred in the opening."""
     canvas = Canvas(record.name)
     inner = (0.0, 0.0, record.inner_w, record.inner_h)
-    draw_ring(canvas, record.kind, inner, record.width, record.net)
+    row = place_device(canvas, record, inner) if record.device else None
+    draw_ring(canvas, record.kind, inner, record.width, record.net,
+              filled=not (record.kind == "nwell" and record.device == "n"))
+    if row is not None and not record.own_tie:
+        check_latchup(record.device, [row.activ], canvas.ties)
     canvas.label(record.net, "Metal1", (0.0, -record.width, record.inner_w, 0.0))
     return canvas
+
+
+def place_device(canvas, record, inner):
+    """The row, its own tie where the ring is not its bulk, and its port labels."""
+    measured = clearance([draw_device(Canvas("scratch"), record, 0.0, 0.0)])
+    x0 = tech.snap((inner[0] + inner[2]) / 2 - (measured[0] + measured[2]) / 2)
+    y0 = tech.snap((inner[1] + inner[3]) / 2 - (measured[1] + measured[3]) / 2)
+    row = draw_device(canvas, record, x0, y0)
+    tie = clearance([row])
+    if record.own_tie:
+        draw_ring(canvas, BULK_KIND[record.device], tie, record.width, OWN_TIE)
+        check_latchup(record.device, [row.activ], canvas.ties)
+        canvas.label(OWN_TIE, "Metal1", (tie[0], tie[1] - record.width, tie[2], tie[1]))
+    tie_dummies(canvas, row, tie if record.own_tie else inner, record.bulk)
+
+    # ports on the Metal2 tracks and the gate bar's track
+    half = mos.track_width() / 2
+    for net in TRACKS:
+        x1, x2 = row.track_span[net]
+        yc = row.track_y[net]
+        canvas.label(net, "Metal2", (x1, yc - half, x2, yc + half))
+    canvas.label("G", "Metal2", row.bar_track["G"])
+    return row
 
 
 def netlist(record):

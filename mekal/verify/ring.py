@@ -111,8 +111,21 @@ def area(shapes, dbu):
 # ----------------------------------------------------------------------------
 
 
+def opening_of(activ):
+    """The region that a ring's Activ encloses, empty for an open ring."""
+    opening = db.Region()
+    for polygon in activ.each():
+        for hole in range(polygon.holes()):
+            opening.insert(db.Polygon(list(polygon.each_point_hole(hole))))
+    return opening
+
+
 def check_ring(gds_path, cell_name):
-    """Failures of a lone guard-ring cell; an empty list when it passes."""
+    """Failures of a guard-ring cell; an empty list when it passes.
+
+    The ring is the outermost net of Activ, Cont and Metal1. Whatever lies
+    inside its opening is the guarded device, which LVS judges.
+    """
     layout, cell = read_cell(gds_path, cell_name)
     dbu = layout.dbu
     for name in ("Activ", "Metal1"):
@@ -123,13 +136,22 @@ def check_ring(gds_path, cell_name):
                 f"({number}/{datatype})")
     failures = []
 
-    # one net
+    # the outermost net is the ring
     nets = pieces(layout, cell)
-    nets.sort(key=lambda shapes: (shapes["Activ"].area(), shapes["Metal1"].area()),
+    nets.sort(key=lambda shapes: (shapes["Activ"].bbox().area(), shapes["Metal1"].area()),
               reverse=True)
     ring = nets[0]
+    activ = ring["Activ"].merged()
+    metal = ring["Metal1"].merged()
+    opening = opening_of(activ)
+    band = activ.hulls() - opening
+
+    # one net
     for shapes in nets[1:]:
         names = [name for name in CONDUCTORS if not shapes[name].is_empty()]
+        outside = [shapes[name] - opening for name in names]
+        if all(part.is_empty() for part in outside):
+            continue
         box = db.Box()
         for name in names:
             box += shapes[name].bbox()
@@ -137,8 +159,6 @@ def check_ring(gds_path, cell_name):
                         f"is not connected to the ring")
 
     # closed Activ
-    activ = ring["Activ"].merged()
-    metal = ring["Metal1"].merged()
     polygons = list(activ.each())
     if len(polygons) != 1:
         failures.append(f"the ring's Activ is {len(polygons)} polygons joined through "
@@ -154,8 +174,15 @@ def check_ring(gds_path, cell_name):
 
     # contacts
     contacts = region(layout, cell, "Cont")
+    below = region(layout, cell, "Activ") + region(layout, cell, "GatPoly")
+    floating = contacts.not_inside(below)
+    if not floating.is_empty():
+        first = next(iter(floating.each())).bbox()
+        failures.append(f"{floating.count()} of the contacts lie on neither Activ nor "
+                        f"GatPoly, the first at {where(first, dbu)}")
+    on_ring = contacts.interacting(band)
     for name, cover in (("Activ", activ), ("Metal1", metal)):
-        stray = contacts.not_inside(cover)
+        stray = on_ring.not_inside(cover)
         if not stray.is_empty():
             first = next(iter(stray.each())).bbox()
             count = stray.count()
@@ -164,21 +191,22 @@ def check_ring(gds_path, cell_name):
                             f"the first at {where(first, dbu)}")
 
     # port label
-    texts = labels(layout, cell)
-    if not texts:
-        failures.append("no port label on a Metal1, Metal2 or Metal3 text layer")
-    elif len(texts) > 1:
-        names = ", ".join(text.string for _, text in texts)
-        failures.append(f"{len(texts)} port labels ({names}), not one")
-    for name, text in texts:
+    found = []
+    for name, text in labels(layout, cell):
         point = db.Point(text.x, text.y)
-        spot = f"({point.x * dbu:g}, {point.y * dbu:g}) um"
-        if name != "Metal1.text":
-            failures.append(f"port label {text.string} at {spot} is on {name}, "
-                            f"not on the ring's Metal1")
-        elif not any(polygon.inside(point) for polygon in metal.each()):
-            failures.append(f"port label {text.string} at {spot} is not on the "
-                            f"ring's Metal1")
+        on_metal = any(polygon.inside(point) for polygon in metal.each())
+        over_band = any(polygon.inside(point) for polygon in band.each())
+        if name == "Metal1.text" and on_metal:
+            found.append(text)
+        elif over_band:
+            spot = f"({point.x * dbu:g}, {point.y * dbu:g}) um"
+            failures.append(f"port label {text.string} at {spot} lies over the ring "
+                            f"on {name}, not on the ring's Metal1")
+    if not found:
+        failures.append("no port label on the ring's Metal1")
+    elif len(found) > 1:
+        names = ", ".join(text.string for text in found)
+        failures.append(f"{len(found)} port labels on the ring ({names}), not one")
 
     # implant or well
     select = region(layout, cell, "pSD")
@@ -188,16 +216,12 @@ def check_ring(gds_path, cell_name):
     if under_select and under_well:
         failures.append("both pSD and NWell lie over the ring, so it ties neither "
                         "the substrate nor the well")
-    elif under_select:
-        bare = activ - select
+    elif under_select or under_well:
+        cover, layer = (select, "pSD") if under_select else (well, "NWell")
+        bare = activ - cover
         if not bare.is_empty():
-            failures.append(f"pSD leaves {area(bare, dbu)} of the ring's Activ bare "
+            failures.append(f"{layer} leaves {area(bare, dbu)} of the ring's Activ bare "
                             f"within {where(bare.bbox(), dbu)}")
-    elif under_well:
-        bare = activ.hulls() - well
-        if not bare.is_empty():
-            failures.append(f"NWell leaves {area(bare, dbu)} of the ring and its "
-                            f"interior bare within {where(bare.bbox(), dbu)}")
     else:
         failures.append("neither pSD nor NWell lies over the ring")
     return failures

@@ -53,5 +53,9 @@ test dependencies. CI runs both through `.ci/run`, which also prints
 
 `mekal build SWEEP` writes `build/gds/NAME.gds` and `build/spice/NAME.spice`
 for every record of a sweep file, and writes nothing when any record breaks a
-rule. `mekal ring-check GDS CELL` checks that a lone guard ring is one closed
-net that carries its label.
+rule. `mekal ring-check GDS CELL` checks that the outer guard ring of a cell is
+one closed net of contacted Activ under its implant or well, carrying one label.
+Whatever lies inside the ring's opening is the guarded device, which LVS judges.
+Each guard_ring record of the sweep encloses one MOS row, and the ring ties the
+row's bulk or, where the ring is of the other kind, surrounds the row's own tie
+ring.
