@@ -8,6 +8,9 @@ BIN     := $(VENV)/bin
 SWEEPS  := designs/primitives/sweep.toml
 CONFIGS := signoff/primitives.toml
 
+# the kit's .spiceinit names its models through $PDK
+export PDK := ihp-sg13g2
+
 .PHONY: all setup build test rings signoff pending clean
 
 all: build
@@ -34,7 +37,7 @@ build: setup
 test: setup
 	$(BIN)/pytest
 
-# signoff can't match a cell without devices, so lone rings get the own check
+# closure, well and label of every ring record, which LVS does not judge
 rings: build
 	for sweep in $(SWEEPS); do \
 	    for cell in $$($(BIN)/mekal list --kind guard_ring $$sweep); do \

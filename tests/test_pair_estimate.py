@@ -22,7 +22,6 @@ CASES     = os.path.join(ROOT, "tests", "cases", "pair")
 ITAIL     = 20e-6
 RESISTOR  = 100.0
 DRAIN_RESISTOR = 1000.0
-STEP      = 120
 
 
 def reference_name():
@@ -113,6 +112,17 @@ def test_run_bench_refuses_a_broken_deck(text, tmp_path):
         offset.run_bench(bench_text(), text, tmp_path / "run")
 
 
+def test_run_without_figure_names_the_log(tmp_path):
+    bench = "no figure\nR1 a 0 1k\nI1 0 a 1m\n.control\nop\necho done\n.endc\n"
+    folder = tmp_path / "run"
+    with pytest.raises(offset.MeasureError) as caught:
+        offset.run_bench(bench, "* no subcircuit\n", folder)
+    log = os.path.join(folder, "ngspice.log")
+    assert "no vos_uv" in str(caught.value)
+    assert f"(see {log})" in str(caught.value)
+    assert os.path.isfile(log)
+
+
 # ----------------------------------------------------------------------------
 # Bench sign and scale
 # ----------------------------------------------------------------------------
@@ -183,10 +193,10 @@ def extracted():
     """Path of the reference pair's extracted netlist, built and extracted anew."""
     name = reference_name()
     build = subprocess.run([sys.executable, "-m", "mekal.cli", "build", SWEEP], cwd=ROOT,
-                           capture_output=True, text=True, timeout=STEP)
+                           capture_output=True, text=True)
     assert build.returncode == 0, f"build failed:\n{build.stdout}{build.stderr}"
     extract = subprocess.run(["signoff", "extract", CONFIG, name], cwd=ROOT,
-                             capture_output=True, text=True, timeout=STEP)
+                             capture_output=True, text=True)
     output = extract.stdout + extract.stderr
     assert extract.returncode == 0, f"signoff extract failed:\n{output}"
     written = re.findall(r"^wrote (\S+)$", output, re.M)

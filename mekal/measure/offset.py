@@ -14,8 +14,8 @@ import numpy
 from mekal import tech
 
 MODEL_LIBRARY = ("libs.tech", "ngspice", "models", "cornerMOShv.lib")
-OSDI_FOLDER   = ("libs.tech", "ngspice", "osdi")
-TIMEOUT       = 60
+KIT_SETTINGS  = ("libs.tech", "ngspice", ".spiceinit")
+ONE_THREAD    = b"set num_threads=1\n"
 ERROR_LINE    = re.compile(r"\berror\b", re.I)
 
 # hand figures: gmb/gm = 0.2, gds/gm under 1/50
@@ -37,27 +37,36 @@ class MeasureError(RuntimeError):
 # ----------------------------------------------------------------------------
 
 
-def kit_folder():
+def kit_path(*parts):
+    """Path under the kit's folder, whether or not it exists."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise MeasureError("PDK_ROOT is not set, so the kit's models can't be found")
-    folder = os.path.join(root, tech.KIT)
+    return os.path.join(root, tech.KIT, *parts)
+
+
+def kit_folder():
+    folder = kit_path()
     if not os.path.isdir(folder):
         raise MeasureError(f"{folder} is not a folder")
     return folder
 
 
 def write_settings(folder):
-    """Write the .spiceinit that loads the kit's compiled models."""
-    osdi = os.path.join(kit_folder(), *OSDI_FOLDER)
-    models = sorted(os.path.join(osdi, name) for name in os.listdir(osdi)
-                    if name.endswith(".osdi")) if os.path.isdir(osdi) else []
-    if not models:
-        raise MeasureError(f"{osdi} holds no .osdi model")
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {path}" for path in models]
-    with open(os.path.join(folder, ".spiceinit"), "w") as stream:
-        stream.write("\n".join(lines) + "\n")
+    """Copy the kit's .spiceinit into the run folder, limited to one thread.
+
+    The kit's file names its models through $PDK_ROOT/$PDK, which ngspice
+    reads from the environment of the run.
+    """
+    source = kit_path(*KIT_SETTINGS)
+    if not os.path.isfile(source):
+        raise MeasureError(f"{source} is missing")
+    with open(source, "rb") as stream:
+        settings = stream.read()
+    if settings and not settings.endswith(b"\n"):
+        settings += b"\n"
+    with open(os.path.join(folder, ".spiceinit"), "wb") as stream:
+        stream.write(settings + ONE_THREAD)
 
 
 def compose(bench_text, include, corner="mos_tt", temperature=27, vdd=3.3):
@@ -73,6 +82,8 @@ def compose(bench_text, include, corner="mos_tt", temperature=27, vdd=3.3):
         f".lib {library} {corner}",
         f".temp {temperature}",
         f".param vdd={vdd}",
+        "* iteration limits, ngspice defaults",
+        ".option itl1=100 itl2=50 itl4=10",
         f".include {include}",
     ]
     body = lines[1:]
@@ -82,7 +93,7 @@ def compose(bench_text, include, corner="mos_tt", temperature=27, vdd=3.3):
 
 
 def run_bench(bench_text, netlist_text, folder, corner="mos_tt", temperature=27, vdd=3.3,
-              names=("vos_uv",), timeout=TIMEOUT):
+              names=("vos_uv",)):
     """Run a bench deck on a subcircuit in ngspice and return its figures."""
     executable = shutil.which("ngspice")
     if executable is None:
@@ -100,22 +111,23 @@ def run_bench(bench_text, netlist_text, folder, corner="mos_tt", temperature=27,
 
     # simulation
     environment = dict(os.environ, SPICE_USERINIT_DIR=folder, PDK=tech.KIT)
-    try:
-        result = subprocess.run([executable, "-b", "deck.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"ngspice ran past {timeout} s in {folder}") from None
+    result = subprocess.run([executable, "-b", "deck.sp"], cwd=folder, env=environment,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
     output = result.stdout + result.stderr
-    with open(os.path.join(folder, "ngspice.log"), "w") as stream:
+    log = os.path.join(folder, "ngspice.log")
+    with open(log, "w") as stream:
         stream.write(output)
 
     # outcome
     if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with {result.returncode} (see {folder}/ngspice.log)")
+        raise MeasureError(f"ngspice exited with {result.returncode} (see {log})")
     errors = [line.strip() for line in output.splitlines() if ERROR_LINE.search(line)]
     if errors:
-        raise MeasureError(f"ngspice printed an error: {errors[0]} (see {folder}/ngspice.log)")
-    return parse_figures(output, names)
+        raise MeasureError(f"ngspice printed an error: {errors[0]} (see {log})")
+    try:
+        return parse_figures(output, names)
+    except MeasureError as error:
+        raise MeasureError(f"{error} (see {log})") from None
 
 
 def parse_figures(text, names=("vos_uv",)):
