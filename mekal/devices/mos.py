@@ -55,6 +55,23 @@ def least_l(model):
     return tech.rule(tech.DEVICE_MIN_L_RULE[model])
 
 
+def check_size(model, w, l, tracks):
+    """L and finger width of a row that carries Metal2 tracks over its fingers."""
+    least = least_l(model)
+    if l < least - 1e-9:
+        raise tech.RuleError(
+            f"l: {l} um is under {least} um, the least L of {model} "
+            f"({tech.DEVICE_MIN_L_RULE[model]})")
+    least_w = tech.DEVICE_MIN_W[model]
+    if w < least_w - 1e-9:
+        raise tech.RuleError(f"w: {w} um is under {least_w} um, the least W of {model}")
+    need = least_w_for_tracks(tracks)
+    if w < need - 1e-9:
+        raise tech.RuleError(
+            f"w: {w} um can't hold {tracks} Metal2 tracks over the fingers "
+            f"(Mn.a, Mn.b, V1.c1); the least is {need} um")
+
+
 # ----------------------------------------------------------------------------
 # Row description and result
 # ----------------------------------------------------------------------------

@@ -45,19 +45,7 @@ class DiffPair:
             tech.check_count(name, getattr(self, name))
         if not isinstance(self.ring, bool):
             raise tech.RuleError(f"ring: {self.ring!r} is neither true nor false")
-        least_l = mos.least_l(model)
-        if self.l < least_l - 1e-9:
-            raise tech.RuleError(
-                f"l: {self.l} um is under {least_l} um, the least L of {model} "
-                f"({tech.DEVICE_MIN_L_RULE[model]})")
-        least_w = tech.DEVICE_MIN_W[model]
-        if self.w < least_w - 1e-9:
-            raise tech.RuleError(f"w: {self.w} um is under {least_w} um, the least W of {model}")
-        tracks = mos.least_w_for_tracks(3)
-        if self.w < tracks - 1e-9:
-            raise tech.RuleError(
-                f"w: {self.w} um can't hold the three Metal2 tracks of the pair over "
-                f"its fingers (Mn.a, Mn.b, V1.c1); the least is {tracks} um")
+        mos.check_size(model, self.w, self.l, tracks=3)
         if self.rows not in (1, 2):
             raise tech.RuleError(f"rows: {self.rows}; the pair is one ABBA row or a two-row quad")
         if self.fingers < 2 or self.fingers % 2:

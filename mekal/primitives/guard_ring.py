@@ -122,22 +122,12 @@ def check_device(record):
     if record.device not in tech.MOS_MODELS:
         raise tech.RuleError(
             f"device: '{record.device}' is not a device type (n, p, or \"\" for none)")
-    model = record.model
     for name in ("w", "l"):
         tech.check_length(name, getattr(record, name))
     tech.check_count("fingers", record.fingers)
     if record.fingers < 1:
         raise tech.RuleError(f"fingers: {record.fingers}; the row needs at least one finger")
-    least_l = mos.least_l(model)
-    if record.l < least_l - 1e-9:
-        raise tech.RuleError(
-            f"l: {record.l} um is under {least_l} um, the least L of {model} "
-            f"({tech.DEVICE_MIN_L_RULE[model]})")
-    tracks = mos.least_w_for_tracks(len(TRACKS))
-    if record.w < tracks - 1e-9:
-        raise tech.RuleError(
-            f"w: {record.w} um can't hold the two Metal2 tracks of the row over its "
-            f"fingers (Mn.a, Mn.b, V1.c1); the least is {tracks} um")
+    mos.check_size(record.model, record.w, record.l, tracks=len(TRACKS))
 
 
 def clearance(rows):
