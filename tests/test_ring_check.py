@@ -129,24 +129,19 @@ def test_missing_label_fails(tmp_path):
     assert any("no port label" in failure for failure in failures), failures
 
 
-def test_two_labels_fail(tmp_path):
+@pytest.mark.parametrize("net, layer, message", [
+    ("VSS", "Metal1", "2 port labels on the ring"),
+    ("OTHER", "Metal2", "lies over the ring on Metal2.text"),
+], ids=["second_ring_label", "label_on_metal2"])
+def test_extra_label_on_top_side_fails(net, layer, message, tmp_path):
     record = small("substrate")
     canvas = guard_ring.generate(record)
     top = (0.0, record.inner_h, record.inner_w, record.inner_h + record.width)
-    canvas.label(record.net, "Metal1", top)
+    if layer != "Metal1":
+        canvas.box(layer, *top)
+    canvas.label(net, layer, top)
     failures = failures_of(canvas, tmp_path)
-    assert any("2 port labels on the ring" in failure for failure in failures), failures
-
-
-def test_label_over_ring_on_other_metal_fails(tmp_path):
-    record = small("substrate")
-    canvas = guard_ring.generate(record)
-    top = (0.0, record.inner_h, record.inner_w, record.inner_h + record.width)
-    canvas.box("Metal2", *top)
-    canvas.label("OTHER", "Metal2", top)
-    failures = failures_of(canvas, tmp_path)
-    assert any("OTHER" in failure and "Metal2.text" in failure
-               for failure in failures), failures
+    assert any(message in failure for failure in failures), failures
 
 
 @pytest.mark.parametrize("kind", KINDS)
