@@ -153,9 +153,14 @@ def draw_device(canvas, record, x0, y0):
     return mos.draw_row(canvas, spec, x0, y0)
 
 
+def row_clearance(record):
+    """Clearance box of the row drawn with its Activ at the origin."""
+    return clearance([draw_device(Canvas("scratch"), record, 0.0, 0.0)])
+
+
 def guarded_size(record):
     """Width and height of the opening that the device and its own tie need."""
-    box = clearance([draw_device(Canvas("scratch"), record, 0.0, 0.0)])
+    box = row_clearance(record)
     if record.own_tie:
         box = via.grow(box, record.width + tie_gap())
     return tech.snap(box[2] - box[0]), tech.snap(box[3] - box[1])
@@ -291,7 +296,7 @@ def generate(record):
 
 def place_device(canvas, record, inner):
     """The row, its own tie where the ring is not its bulk, and its port labels."""
-    measured = clearance([draw_device(Canvas("scratch"), record, 0.0, 0.0)])
+    measured = row_clearance(record)
     x0 = tech.snap((inner[0] + inner[2]) / 2 - (measured[0] + measured[2]) / 2)
     y0 = tech.snap((inner[1] + inner[3]) / 2 - (measured[1] + measured[3]) / 2)
     row = draw_device(canvas, record, x0, y0)
