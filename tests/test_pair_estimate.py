@@ -11,7 +11,7 @@ import tomllib
 import pytest
 
 from mekal import sweep
-from mekal.measure import offset
+from mekal.measure import offset, spice
 from mekal.primitives import diff_pair
 
 ROOT      = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -74,7 +74,7 @@ def drain_ratio(folder):
     """
     schematic = diff_pair.netlist(reference_record())
     text = with_resistor(schematic, "XA", "DA", DRAIN_RESISTOR, terminal=1)
-    simulated = offset.run_bench(bench_text(), text, folder)["vos_uv"] * 1e-6
+    simulated = spice.run_bench(bench_text(), text, folder)["vos_uv"] * 1e-6
     ratio = simulated / ((ITAIL / 2) * DRAIN_RESISTOR)
     assert 0 < ratio < 0.1, f"gds/gm of {ratio} is no long-channel figure"
     return ratio
@@ -87,7 +87,7 @@ def drain_ratio(folder):
 
 def test_parse_figures_reads_the_value():
     text = "trip                =  1.651223e+00\nvos_uv = 1223.0\n"
-    assert offset.parse_figures(text) == {"vos_uv": 1223.0}
+    assert spice.parse_figures(text) == {"vos_uv": 1223.0}
 
 
 @pytest.mark.parametrize("text", [
@@ -99,8 +99,8 @@ def test_parse_figures_reads_the_value():
     "vos_uv = 1\nvos_uv = 2\n",
 ], ids=["unexpanded", "two_words", "not_finite", "missing", "no_equals", "twice"])
 def test_parse_figures_refuses(text):
-    with pytest.raises(offset.MeasureError):
-        offset.parse_figures(text)
+    with pytest.raises(spice.MeasureError):
+        spice.parse_figures(text)
 
 
 @pytest.mark.parametrize("text", [
@@ -108,15 +108,15 @@ def test_parse_figures_refuses(text):
     ".subckt pair_n_abba_ref INP INN OUTP OUTN TAIL B\nR1 INP INN 1k\n.ends\n",
 ], ids=["missing", "no_trip"])
 def test_run_bench_refuses_a_broken_deck(text, tmp_path):
-    with pytest.raises(offset.MeasureError):
-        offset.run_bench(bench_text(), text, tmp_path / "run")
+    with pytest.raises(spice.MeasureError):
+        spice.run_bench(bench_text(), text, tmp_path / "run")
 
 
 def test_run_without_figure_names_the_log(tmp_path):
     bench = "no figure\nR1 a 0 1k\nI1 0 a 1m\n.control\nop\necho done\n.endc\n"
     folder = tmp_path / "run"
-    with pytest.raises(offset.MeasureError) as caught:
-        offset.run_bench(bench, "* no subcircuit\n", folder)
+    with pytest.raises(spice.MeasureError) as caught:
+        spice.run_bench(bench, "* no subcircuit\n", folder)
     log = os.path.join(folder, "ngspice.log")
     assert "no vos_uv" in str(caught.value)
     assert f"(see {log})" in str(caught.value)
@@ -133,7 +133,7 @@ def test_run_without_figure_names_the_log(tmp_path):
 def test_source_resistor_sign_and_scale(side, device, sign, tmp_path):
     schematic = diff_pair.netlist(reference_record())
     text = with_source_resistor(schematic, device, f"S{side}", RESISTOR)
-    simulated = offset.run_bench(bench_text(), text, tmp_path / "run")["vos_uv"]
+    simulated = spice.run_bench(bench_text(), text, tmp_path / "run")["vos_uv"]
 
     # side current times resistance, with gmb/gm = 0.2
     hand = sign * (ITAIL / 2) * RESISTOR * offset.BODY_FACTOR * 1e6
@@ -165,7 +165,7 @@ def test_network_solver_node_voltages():
     voltages = offset.solve_network(resistors, "P", {"P__1": 1e-3, "P__2": 2e-3})
     assert voltages["P__1"] == pytest.approx(30e-3, rel=1e-12)
     assert voltages["P__2"] == pytest.approx(70e-3, rel=1e-12)
-    with pytest.raises(offset.MeasureError):
+    with pytest.raises(spice.MeasureError):
         offset.solve_network(resistors, "P", {"P__3": 1e-3})
 
 
@@ -179,7 +179,7 @@ def test_network_solver_node_voltages():
 def test_garbled_netlist_line_raises(line, garbled):
     text = case_text("two_fingers.spice")
     assert line in text
-    with pytest.raises(offset.MeasureError):
+    with pytest.raises(spice.MeasureError):
         offset.wiring_offset(text.replace(line, garbled), itail=ITAIL)
 
 
@@ -211,7 +211,7 @@ def test_extracted_offset_against_hand(extracted, tmp_path):
         text = stream.read()
     ratio = drain_ratio(tmp_path / "ratio")
     figures = offset.wiring_offset(text, itail=ITAIL, drain_ratio=ratio)
-    simulated = offset.run_bench(bench_text(), text, tmp_path / "run")["vos_uv"]
+    simulated = spice.run_bench(bench_text(), text, tmp_path / "run")["vos_uv"]
 
     delta_s = figures["delta_s"] * 1e6
     delta_d = figures["delta_d"] * 1e6

@@ -7,7 +7,7 @@ import os
 import pytest
 
 from mekal import tech
-from mekal.measure import offset
+from mekal.measure import spice
 
 ONE_THREAD = b"set num_threads=1\n"
 BENCH      = ("settings check\nR1 a 0 1k\nI1 0 a 1m\n.control\nop\n"
@@ -15,7 +15,7 @@ BENCH      = ("settings check\nR1 a 0 1k\nI1 0 a 1m\n.control\nop\n"
 
 
 def kit_settings():
-    path = os.path.join(os.environ["PDK_ROOT"], tech.KIT, *offset.KIT_SETTINGS)
+    path = os.path.join(os.environ["PDK_ROOT"], tech.KIT, *spice.KIT_SETTINGS)
     with open(path, "rb") as stream:
         return stream.read()
 
@@ -41,14 +41,14 @@ def test_run_folder_holds_the_kit_settings(tmp_path):
     separator = b"" if kit.endswith(b"\n") else b"\n"
 
     folder = tmp_path / "run"
-    assert offset.run_bench(BENCH, "* no subcircuit\n", folder) == {"vos_uv": 1.0}
+    assert spice.run_bench(BENCH, "* no subcircuit\n", folder) == {"vos_uv": 1.0}
     assert folder_settings(folder) == kit + separator + ONE_THREAD
 
 
 def test_final_newline_is_added(tmp_path, monkeypatch):
     fake_kit(tmp_path, b"* settings\nset noinit")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    offset.write_settings(tmp_path)
+    spice.write_settings(tmp_path)
     assert folder_settings(tmp_path) == b"* settings\nset noinit\n" + ONE_THREAD
 
 
@@ -64,8 +64,8 @@ def test_missing_kit_settings_names_the_path(with_kit, tmp_path, monkeypatch):
     if with_kit:
         (root / tech.KIT).mkdir()
     monkeypatch.setenv("PDK_ROOT", str(root))
-    missing = os.path.join(root, tech.KIT, *offset.KIT_SETTINGS)
+    missing = os.path.join(root, tech.KIT, *spice.KIT_SETTINGS)
 
-    with pytest.raises(offset.MeasureError, match="missing") as caught:
-        offset.write_settings(tmp_path)
+    with pytest.raises(spice.MeasureError, match="missing") as caught:
+        spice.write_settings(tmp_path)
     assert missing in str(caught.value)
