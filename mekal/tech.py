@@ -33,10 +33,20 @@ LAYERS = {
     "Metal3.text":   (30, 25),
     "NWell":         (31, 0),
     "ThickGateOx":   (44, 0),
+    "Via3":          (49, 0),
+    "Metal4":        (50, 0),
     "TEXT":          (63, 0),
+    "Via4":          (66, 0),
+    "Metal5":        (67, 0),
+    "TopVia1":       (125, 0),
+    "TopMetal1":     (126, 0),
 }
 
+# metals that carry port labels
 METALS = ("Metal1", "Metal2", "Metal3")
+
+# every metal that a via stack joins, bottom to top
+STACK_METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 
 # ----------------------------------------------------------------------------
 # Rule values
@@ -118,6 +128,13 @@ RULES = {
     "Vn.b1":   0.29,
     "Vn.c":    0.005,
     "Vn.c1":   0.05,
+    # TopVia1 and TopMetal1
+    "TV1.a":   0.42,
+    "TV1.b":   0.42,
+    "TV1.c":   0.10,
+    "TV1.d":   0.42,
+    "TM1.a":   1.64,
+    "TM1.b":   1.64,
     # Latch-up
     "LU.a":    20.0,
     "LU.b":    20.0,
@@ -182,7 +199,35 @@ def check_kit(kit):
 
 SHEET_OHM = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088}
 
-CUT_MAX_MA = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4}
+CUT_MAX_MA = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4,
+              "TopVia1": 1.4}
+
+# metal: (current of a narrow line in mA, up to this width in um, mA per um above)
+LINE_MAX_MA = {
+    "Metal1":    (0.36, 0.36, 1.0),
+    "Metal2":    (0.6,  0.30, 2.0),
+    "Metal3":    (0.6,  0.30, 2.0),
+    "Metal4":    (0.6,  0.30, 2.0),
+    "Metal5":    (0.6,  0.30, 2.0),
+    "TopMetal1": (None, None, 15.0),
+}
+
+LEAST_WIDTH = {"Metal1": "M1.a", "Metal2": "Mn.a", "Metal3": "Mn.a", "Metal4": "Mn.a",
+               "Metal5": "Mn.a", "TopMetal1": "TM1.a"}
+
+
+def line_width(layer, current_ma):
+    """Least width of a line that carries a current within its density limit."""
+    if current_ma < 0:
+        raise ValueError(f"current_ma: {current_ma} is negative")
+    least = rule(LEAST_WIDTH[layer])
+    narrow, narrow_width, density = LINE_MAX_MA[layer]
+    if narrow is not None and current_ma <= narrow + 1e-12:
+        return least
+    width = current_ma / density
+    if narrow_width is not None:
+        width = max(width, narrow_width + GRID)
+    return max(least, snap_up(width))
 
 # spacing that the wiring layer keeps between shapes of different nets
 CONDUCTORS = {
@@ -190,4 +235,7 @@ CONDUCTORS = {
     "Metal1":  ("M1.b", "M1.e", 0.30),
     "Metal2":  ("Mn.b", "Mn.e", 0.39),
     "Metal3":  ("Mn.b", "Mn.e", 0.39),
+    "Metal4":  ("Mn.b", "Mn.e", 0.39),
+    "Metal5":  ("Mn.b", "Mn.e", 0.39),
+    "TopMetal1": ("TM1.b", None, None),
 }

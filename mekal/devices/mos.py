@@ -41,13 +41,16 @@ def track_width():
     return tech.snap_up(tech.rule("V1.a") + 2 * tech.rule("Mn.c"))
 
 
-def track_pitch():
-    return tech.snap_up(track_width() + tech.rule("Mn.b"))
+def track_pitch(width=None):
+    """Pitch of Metal2 tracks of a width, the least by default."""
+    width = width or track_width()
+    space = tech.rule("Mn.e") if width > tech.CONDUCTORS["Metal2"][2] else tech.rule("Mn.b")
+    return tech.snap_up(width + space)
 
 
-def least_w_for_tracks(count):
+def least_w_for_tracks(count, width=None):
     """Finger width that holds count Metal2 tracks over the Activ."""
-    via_span = (count - 1) * track_pitch() + tech.rule("V1.a")
+    via_span = (count - 1) * track_pitch(width) + tech.rule("V1.a")
     return tech.snap_up(via_span + 2 * tech.rule("V1.c1"))
 
 
@@ -55,7 +58,7 @@ def least_l(model):
     return tech.rule(tech.DEVICE_MIN_L_RULE[model])
 
 
-def check_size(model, w, l, tracks):
+def check_size(model, w, l, tracks, track_w=None):
     """L and finger width of a row that carries Metal2 tracks over its fingers."""
     least = least_l(model)
     if l < least - 1e-9:
@@ -65,7 +68,7 @@ def check_size(model, w, l, tracks):
     least_w = tech.DEVICE_MIN_W[model]
     if w < least_w - 1e-9:
         raise tech.RuleError(f"w: {w} um is under {least_w} um, the least W of {model}")
-    need = least_w_for_tracks(tracks)
+    need = least_w_for_tracks(tracks, track_w)
     if w < need - 1e-9:
         raise tech.RuleError(
             f"w: {w} um can't hold {tracks} Metal2 tracks over the fingers "
@@ -89,6 +92,7 @@ class RowSpec:
     off: str = "B"          # gate net of the dummies, the row's off level
     implants: bool = True   # draw thick oxide, pSD and NWell around the row
     tracks: list = field(default_factory=list)   # strip nets, bottom to top
+    track_w: float = 0.0    # width of the tracks over the Activ, 0 for the least
 
 
 @dataclass
@@ -104,9 +108,9 @@ class Row:
     outline: tuple          # every shape of the row, wells and implants too
 
 
-def stretch(x1, x2, area_rule):
+def stretch(x1, x2, area_rule, width=None):
     """Lengthen a track about its centre until it meets the area rule."""
-    least = tech.snap_up(tech.rule(area_rule) / track_width())
+    least = tech.snap_up(tech.rule(area_rule) / (width or track_width()))
     if x2 - x1 >= least:
         return x1, x2
     centre = (x1 + x2) / 2
@@ -169,14 +173,16 @@ def draw_row(canvas, spec, x0, y0):
     track_y = {}
     track_span = {}
     if spec.tracks:
-        pitch = track_pitch()
+        width = spec.track_w or track_width()
+        pitch = track_pitch(width)
         span = (len(spec.tracks) - 1) * pitch
-        if w < least_w_for_tracks(len(spec.tracks)) - 1e-6:
+        least = least_w_for_tracks(len(spec.tracks), width)
+        if w < least - 1e-6:
             raise tech.RuleError(
                 f"w: {w} um holds fewer than {len(spec.tracks)} Metal2 tracks "
-                f"(Mn.a, Mn.b, V1.c1); use w >= {least_w_for_tracks(len(spec.tracks))}")
+                f"(Mn.a, Mn.b, V1.c1); use w >= {least}")
         first = tech.snap(y0 + w / 2 - span / 2)
-        half = track_width() / 2
+        half = width / 2
         cut = tech.rule("V1.a")
         for index, net in enumerate(spec.tracks):
             yc = tech.snap(first + index * pitch)
@@ -184,7 +190,7 @@ def draw_row(canvas, spec, x0, y0):
             for xc in xs:
                 via.draw_cuts(canvas, "Metal1", xc, yc, 1, 1)
             x1, x2 = stretch(min(xs) - cut / 2 - tech.rule("Mn.c1"),
-                             max(xs) + cut / 2 + tech.rule("Mn.c1"), "Mn.d")
+                             max(xs) + cut / 2 + tech.rule("Mn.c1"), "Mn.d", width)
             box = canvas.box("Metal2", x1, yc - half, x2, yc + half, net=net, check=True)
             track_y[net] = yc
             track_span[net] = (box[0], box[2])

@@ -10,21 +10,25 @@ from mekal import tech
 # Cut layers between conductors, bottom to top
 # ----------------------------------------------------------------------------
 
-STACK = ["Activ", "Metal1", "Metal2", "Metal3"]
-
 CUTS = {
     # lower layer: (cut, size, space, space in a large array, large array,
     #               lower enclosure, upper enclosure)
-    "Activ":   ("Cont", "Cnt.a", "Cnt.b", "Cnt.b1", 4, "Cnt.c", "M1.c1"),
-    "GatPoly": ("Cont", "Cnt.a", "Cnt.b", "Cnt.b1", 4, "Cnt.d", "M1.c1"),
-    "Metal1":  ("Via1", "V1.a", "V1.b", "V1.b1", 3, "V1.c1", "Mn.c1"),
-    "Metal2":  ("Via2", "Vn.a", "Vn.b", "Vn.b1", 3, "Vn.c1", "Mn.c1"),
+    "Activ":   ("Cont",    "Cnt.a", "Cnt.b", "Cnt.b1", 4, "Cnt.c", "M1.c1"),
+    "GatPoly": ("Cont",    "Cnt.a", "Cnt.b", "Cnt.b1", 4, "Cnt.d", "M1.c1"),
+    "Metal1":  ("Via1",    "V1.a",  "V1.b",  "V1.b1",  3, "V1.c1", "Mn.c1"),
+    "Metal2":  ("Via2",    "Vn.a",  "Vn.b",  "Vn.b1",  3, "Vn.c1", "Mn.c1"),
+    "Metal3":  ("Via3",    "Vn.a",  "Vn.b",  "Vn.b1",  3, "Vn.c1", "Mn.c1"),
+    "Metal4":  ("Via4",    "Vn.a",  "Vn.b",  "Vn.b1",  3, "Vn.c1", "Mn.c1"),
+    "Metal5":  ("TopVia1", "TV1.a", "TV1.b", "TV1.b",  3, "TV1.c", "TV1.d"),
 }
 
-UPPER = {"Activ": "Metal1", "GatPoly": "Metal1", "Metal1": "Metal2", "Metal2": "Metal3"}
+UPPER = {"Activ": "Metal1", "GatPoly": "Metal1", "Metal1": "Metal2", "Metal2": "Metal3",
+         "Metal3": "Metal4", "Metal4": "Metal5", "Metal5": "TopMetal1"}
 
-# least square pad that meets the area rules
-PAD = {"Metal1": "M1.d", "Metal2": "Mn.d", "Metal3": "Mn.d"}
+# least area of a pad, or the least width where a layer has no area rule
+PAD = {"Metal1": "M1.d", "Metal2": "Mn.d", "Metal3": "Mn.d", "Metal4": "Mn.d",
+       "Metal5": "Mn.d"}
+PAD_SIDE = {"TopMetal1": "TM1.a"}
 
 
 def cuts_for_current(cut, current_ma):
@@ -67,7 +71,10 @@ def grow(box, margin):
 
 def pad_box(layer, box):
     """Grow a metal pad to the least square that meets the area rule."""
-    side = tech.snap_up(math.sqrt(tech.rule(PAD[layer])))
+    if layer in PAD_SIDE:
+        side = tech.rule(PAD_SIDE[layer])
+    else:
+        side = tech.snap_up(math.sqrt(tech.rule(PAD[layer])))
     x1, y1, x2, y2 = box
     if x2 - x1 < side:
         grow_x = tech.snap_up((side - (x2 - x1)) / 2)
@@ -81,12 +88,12 @@ def pad_box(layer, box):
 def via_stack(canvas, net, x, y, bottom, top, columns=1, rows=1, check=True):
     """Cuts and pads from bottom to top, centred on (x, y).
 
-    bottom is Activ, GatPoly, Metal1 or Metal2, top is Metal1 to Metal3.
-    The bottom layer's own shape is the caller's; the stack draws the cuts
-    and every metal pad above it. Returns the top pad's box.
+    bottom is Activ, GatPoly or a metal, top is a metal above it. The
+    bottom layer's own shape is the caller's; the stack draws the cuts and
+    every metal pad above it. Returns the top pad's box.
     """
-    order = ["GatPoly" if bottom == "GatPoly" else "Activ", "Metal1", "Metal2", "Metal3"]
-    if bottom not in ("Activ", "GatPoly") + tech.METALS or top not in tech.METALS:
+    order = ["GatPoly" if bottom == "GatPoly" else "Activ"] + list(tech.STACK_METALS)
+    if bottom not in ("Activ", "GatPoly") + tech.STACK_METALS or top not in tech.STACK_METALS:
         raise ValueError(f"via stack from {bottom} to {top} is not drawn")
     start = order.index(bottom)
     end = order.index(top)
@@ -98,7 +105,7 @@ def via_stack(canvas, net, x, y, bottom, top, columns=1, rows=1, check=True):
         upper = UPPER[lower]
         cuts = draw_cuts(canvas, lower, x, y, columns, rows)
         _, _, _, _, _, lower_enclosure, upper_enclosure = CUTS[lower]
-        if lower in tech.METALS:
+        if lower in tech.STACK_METALS:
             needed = grow(cuts, tech.rule(lower_enclosure))
             pads[lower] = _union(pads.get(lower), needed)
         pads[upper] = _union(pads.get(upper), grow(cuts, tech.rule(upper_enclosure)))

@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass
 
-from mekal import tech
+from mekal import place, tech
 from mekal.canvas import Canvas
 from mekal.devices import mos, via
 from mekal.netlist import render
@@ -90,28 +90,8 @@ class DiffPair:
 
 
 def strip_nets(pattern):
-    """Nets of the diffusion strips under a sequence of sides.
-
-    A strip between two fingers of different sides must be the common
-    source, so the sources are fixed from the side changes and the drains
-    fill the rest.
-    """
-    count = len(pattern)
-    first_source = 0
-    for index in range(1, count):
-        if pattern[index] != pattern[index - 1]:
-            first_source = index % 2
-            break
-    strips = []
-    for index in range(count + 1):
-        if index % 2 == first_source:
-            strips.append("TAIL")
-        else:
-            finger = pattern[index] if index < count else pattern[index - 1]
-            if index > 0 and index < count and pattern[index - 1] != pattern[index]:
-                raise ValueError(f"pattern {''.join(pattern)} has a drain between two sides")
-            strips.append(SIDES[finger][1])
-    return strips
+    """Nets of the diffusion strips under a sequence of sides."""
+    return place.strip_nets(pattern, {side: nets[1] for side, nets in SIDES.items()}, "TAIL")
 
 
 # ----------------------------------------------------------------------------
