@@ -11,7 +11,7 @@ CONFIGS := signoff/primitives.toml
 # the kit's .spiceinit names its models through $PDK
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build test rings signoff pending clean
+.PHONY: all setup build test rings signoff switch-table pending clean
 
 all: build
 
@@ -47,6 +47,10 @@ rings: build
 
 signoff: build rings
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# on-current per width of the hv switches, which the switch generator reads
+switch-table: setup
+	$(BIN)/python benches/switch/characterise.py
 
 pending:
 	@cat signoff/pending

@@ -9,12 +9,13 @@ Section 2 holds the findings R1 to R11 of the review of the plan.
 Each finding is given with the case that fails, its severity, the change made to the design, and the test or sign-off run that covers it.
 Where that test belongs to a part that is not built yet, the status names the row of ``signoff/pending`` that stands for the part, and the finding stays open until that row leaves the list.
 Section 3 holds three further cases from a second reading of the plan, each with the rule adopted for the design.
+Section 4 holds the review of one change to the plan, the switch's path current at each supply, made while the switch was built.
 
-At present only the foundation of release 0.1 is built.
-It contains the sg13_hv MOS row generator, the guard rings, the common-centroid diff pair (``mekal/primitives/diff_pair.py``) with its template and sweep, and ``signoff/primitives.toml`` with the ``pair_offset`` bench.
+Release 0.1 is built up to the router, the cascoded current mirror and the path-sized switch.
+The cap array, the symmetry check and the datasheet of the primitives are not built yet.
 None of the fixes below eases a limit of the specification.
-The figures in sections 2 and 3 are those given by the review of the plan and by the second reading of it.
-None of them comes from a run of this project, because the rectifier is not built yet.
+The figures in sections 2 and 3 are those given by the review of the plan and by the second reading of it, except where a run of this project is named.
+The figures in section 4 come from the review of the change and from the runs that it names.
 
 2 Findings of the review of the plan
 ------------------------------------
@@ -43,7 +44,7 @@ Severity is given as rated in the review of the plan.
      - high
      - The dummy's gate goes to the off level, both of its diffusions stay on the end strip's net, and the template writes the dummy with the same connections.
      - LVS of every diff_pair and switch record in ``signoff run signoff/primitives.toml``, including the fewest fingers of each pattern and odd switch finger counts, and the pytest test of the template's dummy lines.
-     - covered by LVS of every diff_pair record in ``signoff run signoff/primitives.toml`` and by ``tests/test_templates.py`` for the diff pair. The switch part is open, part not built yet (pending row ``unbuilt:primitives:switch``).
+     - covered by LVS of every diff_pair, current_mirror and switch record in ``signoff run signoff/primitives.toml``, by ``tests/test_templates.py`` for the diff pair, ``tests/test_mirror.py::test_template_dummies_on_end_strips`` for the mirror and ``tests/test_switch.py::test_template`` for the switch
    * - R3
      - The quiescent bench reads the VRECT source, which also carries the switch current whenever VP is above VRECT.
      - high
@@ -55,7 +56,7 @@ Severity is given as rated in the review of the plan.
      - high
      - The switch is sized for a window of peak drop, the offset loss and the current budget at 3.3 V enter the budgets, and the binding row power_ratio_mismatch holds the ratio under mismatch.
      - The switch_drop row of the reference switch, the power_ratio_mismatch row in CI, and a 40-sample power run at each corner and VRECT outside CI.
-     - open, part not built yet (pending rows ``unbuilt:primitives:switch`` and ``primitives:spec:switch_drop`` for the drop window, ``rectifier:spec:power_ratio_mismatch`` and ``unbuilt:rectifier:mismatch_power_run`` for the rectifier)
+     - drop window covered by the switch_drop row of ``signoff run signoff/primitives.toml`` and by ``tests/test_switch.py`` (``test_predicted_drop_in_window``, ``test_bounds_by_hand``, ``test_impossible_window_names_both_widths``, ``test_window_just_past_its_edge``, ``test_table_against_sized_switch``); the rectifier part is open, part not built yet (pending rows ``rectifier:spec:power_ratio_mismatch`` and ``unbuilt:rectifier:mismatch_power_run``)
    * - R5
      - The extreme corners first chosen were the mild pairings of process and temperature.
      - high
@@ -85,7 +86,7 @@ Severity is given as rated in the review of the plan.
      - medium
      - The patch adds a Metal2 shape that joins two routed nets after the router's check.
      - On the patched copy ``mekal build`` exits with 0 and the LVS of ``signoff`` reports the two nets merged, through the [[fault]] entry.
-     - open, part not built yet (pending rows ``unbuilt:rectifier:fault_router_short`` and ``unbuilt:primitives:router``)
+     - covered for the primitives by the fault ``router_short`` of ``signoff/primitives.toml`` (patch ``tests/faults/router_short.patch``), which the faults check of ``signoff run`` catches in LVS; the rectifier's own fault is open, part not built yet (pending row ``unbuilt:rectifier:fault_router_short``)
    * - R10
      - trnoise does not repeat under a fixed seed, so a gate on it passes or fails by chance.
      - medium
@@ -127,7 +128,9 @@ The template writes each dummy with the same connections, and LVS drops it as a 
 For the diff pair the fix is covered by LVS in ``signoff run signoff/primitives.toml`` on each diff_pair record of the sweep.
 These records include the fewest fingers of each pattern (2 per side in one ABBA row, 1 per side and row in the quad) and 8 per side.
 The dummy lines that the template writes are covered by the pytest test ``tests/test_templates.py``.
-The switch part, with its odd finger counts, stays open until the switch is built.
+The mirror and the switch are covered in the same way, by LVS of each record and by the template tests in ``tests/test_mirror.py`` and ``tests/test_switch.py``.
+The switch records include one finger (switch_ref, switch_n_min, switch_p_flat) and odd counts of 7 (switch_n_long) and 17 (switch_p_wide).
+The mirror records include an odd input device of 1 finger with 3 output fingers, and cascodes of 3 and 9 fingers (mirror_n_odd).
 
 2.3 R3 Quiescent current read at the wrong source
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -156,6 +159,8 @@ The offset loss and the current budget at 3.3 V are part of the budgets.
 The binding row power_ratio_mismatch holds the ratio at 0.85 or more over 5 fixed-seed samples at tt and each VRECT.
 
 The reference switch is held to the switch_drop row (50 mV to 250 mV) at 1.2 V and 3.3 V.
+The switch generator sizes every record over all five processes at -40 C, 27 C and 125 C and both supplies, and draws the geometric mean of the two bounds (section 4).
+The tests named in the table above check the sizing by hand, at a window just past its edge and against an ngspice run of the sized switch.
 The power_ratio_mismatch row runs in CI.
 A 40-sample power run at each corner and VRECT, outside CI, is compared with (Vos / D)^2 / 2.
 
@@ -219,6 +224,10 @@ A patch that routes across a second net therefore stops the build, and a crash d
 The patch adds a Metal2 shape that joins two routed nets after the router's check, so the build completes.
 
 On the patched copy ``mekal build`` must exit with 0, and the LVS of ``signoff`` must report the two nets merged, through the [[fault]] entry of the short.
+
+For the primitives this is the fault ``router_short`` of ``signoff/primitives.toml``.
+Its patch, ``tests/faults/router_short.patch``, adds a Metal2 strap from the IN gate bar to the X1 track of every current_mirror record after the router has joined both nets.
+The fault's build runs ``mekal build`` from the patched sources, and the faults check of ``signoff run signoff/primitives.toml`` passes only if LVS then fails.
 
 2.10 R10 Noise that does not repeat
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -305,3 +314,60 @@ A latch that miscounts under real chatter would then pass both transitions rows.
 The comparator responds to noise up to about 1 MHz, where the same sizing gives 390 uV rms in steps of 0.5 us.
 
 The bandwidth used for both the noise integral and the time step is the comparator's unity-gain frequency, or 0.35 / delay where that is higher.
+
+4 Review of the switch's path current
+-------------------------------------
+
+The plan gives the switch one path current, and the row switch_drop holds its peak drop within 50 mV to 250 mV at 1.2 V and 3.3 V at every corner.
+The first characterisation measured the current per width with the bulk tied to the source and the gate driven by the supply.
+With one current at both supplies no width met the window at any characterised L.
+For sg13_hv_pmos at L = 0.4 um and 0.1 mA the upper bound needed at least 11.45 um (ss, -40 C, 1.2 V) and the lower bound allowed at most 8.99 um (ff, 125 C, 3.3 V).
+At ss, -40 C and 1.2 V the overdrive is about 0.5 V, so the current at 250 mV is only 3.0 times the current at 50 mV, while the spread between the strongest and the weakest point at 50 mV is 3.9 (p) to 5.6 (n).
+
+The switch carries the element's current IP.
+At the plan's operating point VOC = 2 VRECT its peak is 2 pi f CP VOC, which is 27.6 uA per volt of VRECT (33.2 uA at 1.2 V and 91.2 uA at 3.3 V).
+The record's path current was therefore made a current at each supply, and the bench drives 27.64 uA per volt of its supply.
+A single number still means the same current at every supply.
+The limits are unchanged.
+
+The change was reviewed by a helper that was given only the plan, the locked limits and the change with its measurements.
+Its findings, each shown by a worked case or an ngspice run of one transistor at schematic level, are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - covering test or run
+   * - C1
+     - The p switch is strongest at ff and -40 C, not at ff and 125 C. At 3.3 V, 91.2 uA and 5.58 um it drops 54.2 mV there against 74.2 mV at ff and 125 C, so a width sized over the locked corners alone can reach 37 mV in use.
+     - medium
+     - The table of current per width covers every process (tt, ss, ff, sf, fs) at -40 C, 27 C and 125 C, and the generator takes its bounds over all of them.
+     - ``tests/test_switch.py::test_bounds_by_hand`` (the bounds come from ss at 125 C and ff at -40 C, and the locked corners alone would allow 20% more width) and ``test_predicted_drop_in_window`` over the 30 points of each sweep record.
+   * - C2
+     - The n switch is weakest at 1.2 V at ss and 125 C. An n record at L = 0.45 um with the reference currents, sized over the locked corners to 1.46 um, drops 260 mV there.
+     - medium
+     - As C1.
+     - As C1; switch_n_min is that record, now drawn 1.21 um wide.
+   * - C3
+     - With one current at both supplies the two bounds scale together, so an empty window stays empty at every current, and a geometric mean of crossed bounds would fail both.
+     - low
+     - A record whose window no width meets is refused with the width that each bound needs, and nothing is written.
+     - ``tests/test_switch.py::test_impossible_window_names_both_widths`` and ``test_sweep_file_refuses_impossible_window`` (``tests/cases/switch_impossible.toml``).
+   * - C4
+     - The drop that sets the offset loss follows VOC, not VRECT. With VRECT held at 3.3 V and VOC = 4.4 V the peak of IP is 60.8 uA, the drop 35.7 mV at ff and -40 C, and the offset share 4.4% against the 1.1% of the budget.
+     - low
+     - VOC = 2 VRECT is the design condition of the switch and of the power rows. A power run at a lower VOC / VRECT is to be made outside CI with the rectifier.
+     - open, part not built yet (rectifier); no row of the locked specification holds a VOC other than 2 VRECT.
+   * - C5
+     - The first bench held the source at the supply with the bulk tied to it. In the channel the bulk and B sit at VRECT and A rises above it by the drop, so the gate drive is VRECT plus the drop and the body is forward biased. The bench read 123.4 mV where the channel gives 85.3 mV (ss, -40 C, 1.2 V).
+     - low
+     - The switch_drop bench and the characterisation both force the current into A with B and BULK at the rail, as in the channel.
+     - ``tests/test_switch.py::test_table_against_sized_switch`` compares the bench on the sized switch with the table, which uses the same set-up.
+
+With the table over all corners and the channel's set-up, the reference switch (sg13_hv_pmos, L = 0.4 um) is sized between 2.58 um (ss, 125 C, 3.3 V) and 5.88 um (ff, -40 C, 3.3 V) and drawn 3.895 um wide in one finger.
+On that set-up one current of 0.1 mA at both supplies would also meet the window for this switch, between 5.84 um and 6.45 um.
+The current at each supply was kept because it is the current that the switch carries in the rectifier at 1.2 V.

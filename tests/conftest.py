@@ -25,7 +25,9 @@ SELECTIONS = {
     "pair_record":        lambda kind, record: kind == "diff_pair",
     "ringed_record":      lambda kind, record: kind == "guard_ring" or record.ring,
     "ring_record":        lambda kind, record: kind == "guard_ring",
-    "mos_record":         lambda kind, record: kind == "diff_pair" or record.device,
+    "mos_record":         lambda kind, record: kind != "guard_ring" or record.device,
+    "mirror_record":      lambda kind, record: kind == "current_mirror",
+    "switch_record":      lambda kind, record: kind == "switch",
 }
 
 
@@ -40,8 +42,8 @@ def pytest_generate_tests(metafunc):
 
 
 def device_type(record):
-    """n or p, of a pair or of a ring's guarded row."""
-    return record.type if kind_of(record) == "diff_pair" else record.device
+    """n or p, of a record's devices or of a ring's guarded row."""
+    return record.device if kind_of(record) == "guard_ring" else record.type
 
 
 def kind_of(record):

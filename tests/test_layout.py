@@ -99,15 +99,21 @@ def test_port_labels(sweep_record, written_gds):
 
 
 # ----------------------------------------------------------------------------
-# MOS rows of pairs and guarded rings
+# MOS rows of every primitive
 # ----------------------------------------------------------------------------
 
 
 def test_gate_count(mos_record, written_gds):
     layout = written_gds(mos_record)
     cell = top(layout, mos_record)
-    if kind_of(mos_record) == "diff_pair":
+    kind = kind_of(mos_record)
+    if kind == "diff_pair":
         expected = 2 * mos_record.fingers + 2 * mos_record.dummies * mos_record.rows
+    elif kind == "current_mirror":
+        per_side = mos_record.fingers + mos_record.cascode_fingers
+        expected = per_side * (1 + mos_record.ratio) + 6
+    elif kind == "switch":
+        expected = mos_record.sizing.fingers + 2
     else:
         expected = mos_record.fingers + 2
     assert gates(layout, cell).count() == expected

@@ -1,0 +1,10 @@
+# ============================================================================
+# missing_key.toml : a point without its corner
+# ============================================================================
+
+vds_mv   = [50, 150, 250]
+finger_w = 5.0
+
+point = [
+    {type = "n", l = 1.0, process = "tt", temp = 27, vdd = 1.2, ua_per_um = [4.0, 10.0, 14.0]},
+]

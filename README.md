@@ -41,11 +41,14 @@ test dependencies. CI runs both through `.ci/run`, which also prints
 | path | contents |
 |------|----------|
 | `mekal/tech.py` | layers and rule values of SG13G2, by rule name |
-| `mekal/devices/` | hv MOS rows and via stacks |
-| `mekal/primitives/` | diff pair and guard rings |
+| `mekal/devices/` | hv MOS rows and via stacks from Activ to TopMetal1 |
+| `mekal/place.py` | common-centroid and interdigitated finger orders |
+| `mekal/route.py` | Manhattan router, Metal2 across and Metal3 up and down |
+| `mekal/primitives/` | diff pair, guard rings, cascoded current mirror and switch |
 | `mekal/templates/` | one SPICE template per generator |
+| `mekal/data/` | on-current per width of the hv switches, written by `benches/switch/characterise.py` |
 | `mekal/verify/` | own layout checks |
-| `mekal/measure/` | own measurements |
+| `mekal/measure/` | ngspice bench runs and own measurements |
 | `designs/primitives/sweep.toml` | the records of the release 0.1 primitives |
 | `benches/` | ngspice decks held to the specification |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
@@ -56,6 +59,12 @@ for every record of a sweep file, and writes nothing when any record breaks a
 rule. `mekal ring-check GDS CELL` checks that the outer guard ring of a cell is
 one closed net of contacted Activ under its implant or well, carrying one label.
 Whatever lies inside the ring's opening is the guarded device, which LVS judges.
+
+The switch generator sizes each switch from `mekal/data/ron_w.toml`, the
+drain current per um of width of a fully-on hv device at every process, at
+-40, 27 and 125 C and at 1.2 V and 3.3 V. `make switch-table` writes it again
+with ngspice (about 35 s); CI reads the committed table and a test compares it
+with a fresh run at one point.
 Each guard_ring record of the sweep encloses one MOS row, and the ring ties the
 row's bulk or, where the ring is of the other kind, surrounds the row's own tie
 ring.
