@@ -160,7 +160,7 @@ The binding row power_ratio_mismatch holds the ratio at 0.85 or more over 5 fixe
 
 The reference switch is held to the switch_drop row (50 mV to 250 mV) at 1.2 V and 3.3 V.
 The switch generator sizes every record over all five processes at -40 C, 27 C and 125 C and both supplies, and draws the geometric mean of the two bounds (section 4).
-The tests named in the table above check the sizing by hand, at a window just past its edge and against an ngspice run of the sized switch.
+The tests named in the table above check the sizing against figures worked from the table's values, at a window just past its edge and against an ngspice run of the sized switch.
 The power_ratio_mismatch row runs in CI.
 A 40-sample power run at each corner and VRECT, outside CI, is compared with (Vos / D)^2 / 2.
 
@@ -330,8 +330,9 @@ The record's path current was therefore made a current at each supply, and the b
 A single number still means the same current at every supply.
 The limits are unchanged.
 
-The change was reviewed by a helper that was given only the plan, the locked limits and the change with its measurements.
+The change was put to an independent review after the first sizing had been built, with only the plan, the locked limits and the change with its measurements as input.
 Its findings, each shown by a worked case or an ngspice run of one transistor at schematic level, are listed in the table below.
+C1, C2 and C5 changed the design.
 
 .. list-table::
    :header-rows: 1

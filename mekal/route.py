@@ -36,7 +36,7 @@ def pitch():
 # ----------------------------------------------------------------------------
 
 
-def cut_grid(cut_layer, count):
+def cut_grid(count):
     """Columns and rows of the squarest array of at least count cuts."""
     columns = math.ceil(math.sqrt(count))
     rows = math.ceil(count / columns)
@@ -46,7 +46,7 @@ def cut_grid(cut_layer, count):
 def crossing_side(current_ma):
     """Width of a wire whose crossing holds the Via2 cuts of a current."""
     count = via.cuts_for_current(CROSSING, current_ma)
-    columns, rows = cut_grid(CROSSING, count)
+    columns, rows = cut_grid(count)
     width, height, _ = via.cut_array("Metal2", columns, rows)
     return tech.snap_up(max(width, height) + 2 * tech.rule("Vn.c")), (columns, rows)
 
@@ -76,7 +76,6 @@ class Router:
 
     def __init__(self, canvas):
         self.canvas = canvas
-        self.trunks = {}
 
     def route(self, net, pins, current_ma=0.0, x=None):
         """Join the pins of a net; returns the Metal3 trunk box, or the Metal2 bar.
@@ -121,9 +120,7 @@ class Router:
                 first = first or error
                 continue
             self.draw(net, plan)
-            trunk = [box for layer, box in plan if layer == VERTICAL][-1]
-            self.trunks[net] = trunk
-            return trunk
+            return plan[-1][1]
         where = f"at x = {candidates[0]}" if x is not None else \
                 f"at any of {len(candidates)} trunk positions"
         raise RouteError(f"net {net} can't be routed {where}: {first}")
@@ -166,7 +163,7 @@ class Router:
         if pin.layer == HORIZONTAL:
             return shapes
         if pin.layer == "Metal1":
-            columns, rows = cut_grid("Via1", via.cuts_for_current("Via1", current_ma))
+            columns, rows = cut_grid(via.cuts_for_current("Via1", current_ma))
             cuts = self.cut_shapes("Metal1", x, y, columns, rows)
             return cuts + self.pin_pad(pin, cuts, "Metal1", "V1.c1", "V1.c")
 
@@ -176,12 +173,12 @@ class Router:
         for level in range(top - 1, order.index(HORIZONTAL) - 1, -1):
             lower = order[level]
             cut = via.CUTS[lower][0]
-            columns, rows = cut_grid(cut, via.cuts_for_current(cut, current_ma))
+            columns, rows = cut_grid(via.cuts_for_current(cut, current_ma))
             cuts = self.cut_shapes(lower, x, y, columns, rows)
             shapes += cuts
             if level == top - 1:
                 upper_rule = via.CUTS[lower][6]
-                side_rule = "Vn.c" if upper_rule == "Mn.c1" else upper_rule
+                side_rule = "Mn.c" if upper_rule == "Mn.c1" else upper_rule
                 shapes += self.pin_pad(pin, cuts, pin.layer, upper_rule, side_rule)
             if level > order.index(HORIZONTAL):
                 box = self.enclosing(cuts, lower)
@@ -228,8 +225,7 @@ class Router:
 
     def across(self, y, x1, x2, width, end):
         """Metal2 from x1 to x2 at y, past both ends by end, at least its area."""
-        left, right = lengthen(*sorted((x1 - end, x2 + end) if x1 <= x2 else
-                                       (x2 - end, x1 + end)), width)
+        left, right = lengthen(min(x1, x2) - end, max(x1, x2) + end, width)
         half = width / 2
         return (left, tech.snap(y - half), right, tech.snap(y + half))
 

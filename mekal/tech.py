@@ -189,6 +189,12 @@ def check_length(name, value):
         raise RuleError(f"{name}: {value} um is off the 5 nm grid")
 
 
+def check_type(value):
+    """A device type, n or p."""
+    if value not in MOS_MODELS:
+        raise RuleError(f"type: '{value}' is not a device type (n or p)")
+
+
 def check_kit(kit):
     if kit != KIT:
         raise RuleError(f"kit: '{kit}' is not supported; mekal draws for {KIT} only")

@@ -39,14 +39,11 @@ class CurrentMirror:
 
     def __post_init__(self):
         tech.check_kit(self.kit)
-        if self.type not in tech.MOS_MODELS:
-            raise tech.RuleError(f"type: '{self.type}' is not a device type (n or p)")
+        tech.check_type(self.type)
         for name in ("w", "l", "cas_w", "cas_l", "ring_width"):
             tech.check_length(name, getattr(self, name))
         for name in ("fingers", "ratio", "cas_fingers"):
             tech.check_count(name, getattr(self, name))
-        if not isinstance(self.ring, bool):
-            raise tech.RuleError(f"ring: {self.ring!r} is neither true nor false")
         if self.pattern not in PATTERNS:
             raise tech.RuleError(f"pattern: '{self.pattern}' is not one of {', '.join(PATTERNS)}")
         if self.fingers < 1 or self.ratio < 1 or self.cas_fingers < 0:
@@ -62,10 +59,7 @@ class CurrentMirror:
             mos.check_size(self.model, self.cas_w, self.cas_l, tracks=2)
         except tech.RuleError as error:
             raise tech.RuleError(f"cas_{error}") from None
-        if self.ring_width < guard_ring.least_width() - 1e-9:
-            raise tech.RuleError(
-                f"ring_width: {self.ring_width} um is under {guard_ring.least_width()} um "
-                f"(Cnt.a, Cnt.c)")
+        guard_ring.check_ring(self.ring, self.ring_width)
 
     @property
     def model(self):

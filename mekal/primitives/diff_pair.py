@@ -36,15 +36,12 @@ class DiffPair:
 
     def __post_init__(self):
         tech.check_kit(self.kit)
-        if self.type not in tech.MOS_MODELS:
-            raise tech.RuleError(f"type: '{self.type}' is not a device type (n or p)")
+        tech.check_type(self.type)
         model = self.model
         for name in ("w", "l", "ring_width"):
             tech.check_length(name, getattr(self, name))
         for name in ("fingers", "rows", "dummies"):
             tech.check_count(name, getattr(self, name))
-        if not isinstance(self.ring, bool):
-            raise tech.RuleError(f"ring: {self.ring!r} is neither true nor false")
         mos.check_size(model, self.w, self.l, tracks=3)
         if self.rows not in (1, 2):
             raise tech.RuleError(f"rows: {self.rows}; the pair is one ABBA row or a two-row quad")
@@ -55,10 +52,7 @@ class DiffPair:
                 f"centroid in {pattern}; it needs an even count of at least 2")
         if self.dummies < 1:
             raise tech.RuleError(f"dummies: {self.dummies}; every row ends in at least one dummy")
-        if self.ring_width < guard_ring.least_width() - 1e-9:
-            raise tech.RuleError(
-                f"ring_width: {self.ring_width} um is under {guard_ring.least_width()} um "
-                f"(Cnt.a, Cnt.c)")
+        guard_ring.check_ring(self.ring, self.ring_width)
 
     @property
     def model(self):

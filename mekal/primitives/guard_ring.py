@@ -24,6 +24,15 @@ def least_width():
     return tech.snap(tech.rule("Cnt.a") + 2 * tech.rule("Cnt.c"))
 
 
+def check_ring(ring, ring_width):
+    """The ring switch and width of a record that draws a ring around its rows."""
+    if not isinstance(ring, bool):
+        raise tech.RuleError(f"ring: {ring!r} is neither true nor false")
+    if ring_width < least_width() - 1e-9:
+        raise tech.RuleError(
+            f"ring_width: {ring_width} um is under {least_width()} um (Cnt.a, Cnt.c)")
+
+
 @dataclass(frozen=True)
 class GuardRing:
     name: str

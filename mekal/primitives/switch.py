@@ -47,16 +47,10 @@ class Switch:
 
     def __post_init__(self):
         tech.check_kit(self.kit)
-        if self.type not in tech.MOS_MODELS:
-            raise tech.RuleError(f"type: '{self.type}' is not a device type (n or p)")
+        tech.check_type(self.type)
         for name in ("l", "ring_width"):
             tech.check_length(name, getattr(self, name))
-        if not isinstance(self.ring, bool):
-            raise tech.RuleError(f"ring: {self.ring!r} is neither true nor false")
-        if self.ring_width < guard_ring.least_width() - 1e-9:
-            raise tech.RuleError(
-                f"ring_width: {self.ring_width} um is under {guard_ring.least_width()} um "
-                f"(Cnt.a, Cnt.c)")
+        guard_ring.check_ring(self.ring, self.ring_width)
         object.__setattr__(self, "current_ma", read_currents(self.current_ma))
         for name in ("drop_min_mv", "drop_max_mv"):
             value = getattr(self, name)
