@@ -372,3 +372,6 @@ C1, C2 and C5 changed the design.
 With the table over all corners and the channel's set-up, the reference switch (sg13_hv_pmos, L = 0.4 um) is sized between 2.58 um (ss, 125 C, 3.3 V) and 5.88 um (ff, -40 C, 3.3 V) and drawn 3.895 um wide in one finger.
 On that set-up one current of 0.1 mA at both supplies would also meet the window for this switch, between 5.84 um and 6.45 um.
 The current at each supply was kept because it is the current that the switch carries in the rectifier at 1.2 V.
+
+The widths of this section come from the switch generator and the table ``mekal/data/ron_w.toml`` as written by ``make switch-table`` at commit e8667a3 (2026-12-20).
+The figures of the first paragraph come from the first table, measured with the bulk tied to the source, which was not kept.
