@@ -129,6 +129,13 @@ def implants(canvas, model, activ):
     return outline
 
 
+def implants_over(canvas, model, rows):
+    """Thick oxide, implant and well over the Activ of several rows at once."""
+    activ = (min(r.activ[0] for r in rows), min(r.activ[1] for r in rows),
+             max(r.activ[2] for r in rows), max(r.activ[3] for r in rows))
+    return implants(canvas, model, activ)
+
+
 def row_length(spec):
     count = len(spec.gates)
     return tech.snap(count * spec.l + (count + 1) * strip_width())

@@ -121,18 +121,11 @@ def generate(record):
         x0 = tech.snap(-mos.row_length(spec) / 2)
         rows.append(mos.draw_row(canvas, spec, x0, y))
         y = tech.snap(y + w + 2 * gap + height)
-    activ = (min(r.activ[0] for r in rows), min(r.activ[1] for r in rows),
-             max(r.activ[2] for r in rows), max(r.activ[3] for r in rows))
-    mos.implants(canvas, record.model, activ)
+    mos.implants_over(canvas, record.model, rows)
 
-    # ring or three-sided tie, and the dummy gates out to its sides
-    inner = guard_ring.clearance(rows)
-    kind = "substrate" if record.type == "n" else "nwell"
-    outer = guard_ring.draw_ring(canvas, kind, inner, record.ring_width, "B",
-                                 closed=record.ring)
-    guard_ring.check_latchup(record.type, [r.activ for r in rows], canvas.ties)
-    for row in rows:
-        guard_ring.tie_dummies(canvas, row, inner, "B")
+    # ring or three-sided tie, with the dummy gates out to its sides
+    inner, outer = guard_ring.enclose_rows(canvas, record.type, rows, record.ring_width,
+                                           "B", record.ring)
 
     route(canvas, rows)
     canvas.label("B", "Metal1", (outer[0], outer[1], outer[2], inner[1]))

@@ -117,21 +117,11 @@ def generate(record):
                            implants=False)
         rows.append(mos.draw_row(canvas, spec, 0.0, y))
         y = tech.snap(y - pitch)
-    activ = (min(r.activ[0] for r in rows), min(r.activ[1] for r in rows),
-             max(r.activ[2] for r in rows), max(r.activ[3] for r in rows))
-    mos.implants(canvas, record.model, activ)
+    mos.implants_over(canvas, record.model, rows)
 
-    # ring or tie around the rows
-    inner = guard_ring.clearance(rows)
-    kind = "substrate" if record.type == "n" else "nwell"
-    outer = guard_ring.draw_ring(canvas, kind, inner, record.ring_width, "B",
-                                 closed=record.ring)
-    guard_ring.check_latchup(record.type, [r.activ for r in rows], canvas.ties)
-
-    # dummy gates out to the ring sides
-    for row in rows:
-        guard_ring.tie_dummies(canvas, row, inner, "B")
-
+    # ring or tie around the rows, with the dummy gates out to its sides
+    inner, outer = guard_ring.enclose_rows(canvas, record.type, rows, record.ring_width,
+                                           "B", record.ring)
     route(canvas, record, rows, outer)
     canvas.label("B", "Metal1", (outer[0], outer[1], outer[2], inner[1]))
     return canvas

@@ -285,6 +285,19 @@ def tie_dummies(canvas, row, inner, net):
             canvas.box("Metal1", pad[0], pad[1], inner[2], pad[3], net=net, check=True)
 
 
+def enclose_rows(canvas, device_type, rows, width, net, closed):
+    """Ring or three-sided tie around rows of one device type, with their dummies tied.
+
+    Returns the ring's inner and outer boxes.
+    """
+    inner = clearance(rows)
+    outer = draw_ring(canvas, BULK_KIND[device_type], inner, width, net, closed=closed)
+    check_latchup(device_type, [row.activ for row in rows], canvas.ties)
+    for row in rows:
+        tie_dummies(canvas, row, inner, net)
+    return inner, outer
+
+
 # ----------------------------------------------------------------------------
 # Cell
 # ----------------------------------------------------------------------------

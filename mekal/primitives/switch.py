@@ -66,10 +66,6 @@ class Switch:
     def ports(self):
         return list(PORTS)
 
-    @property
-    def bulk_kind(self):
-        return "substrate" if self.type == "n" else "nwell"
-
     def currents(self):
         """Path current in mA at each supply, or one for every supply."""
         return dict(self.current_ma) if isinstance(self.current_ma, tuple) else self.current_ma
@@ -195,11 +191,8 @@ def generate(record):
                        top="G", off="BULK", tracks=TRACKS, track_w=sizing.track_w)
     row = mos.draw_row(canvas, spec, 0.0, 0.0)
 
-    inner = guard_ring.clearance([row])
-    outer = guard_ring.draw_ring(canvas, record.bulk_kind, inner, record.ring_width, "BULK",
-                                 closed=record.ring)
-    guard_ring.check_latchup(record.type, [row.activ], canvas.ties)
-    guard_ring.tie_dummies(canvas, row, inner, "BULK")
+    inner, outer = guard_ring.enclose_rows(canvas, record.type, [row], record.ring_width,
+                                           "BULK", record.ring)
 
     # ports on the path tracks, the gate's track and the ring
     half = sizing.track_w / 2
