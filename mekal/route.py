@@ -51,6 +51,16 @@ def crossing_side(current_ma):
     return tech.snap_up(max(width, height) + 2 * tech.rule("Vn.c")), (columns, rows)
 
 
+def crossing_end(grid):
+    """Wire past the middle of a cut array: half the array and the endcap.
+
+    Via1 and Via2 arrays of one grid have the same size (V1.a, V1.b and
+    Vn.a, Vn.b), so one end serves both.
+    """
+    width, height, _ = via.cut_array("Metal2", *grid)
+    return tech.snap_up(max(width, height) / 2 + tech.rule("Vn.c1"))
+
+
 def wire_width(layer, current_ma):
     """Width of a Metal2 or Metal3 wire: the density limit and the crossing's cuts."""
     side, _ = crossing_side(current_ma)
@@ -97,7 +107,8 @@ class Router:
         # the shared height, or the trunk positions to try
         heights = {tech.snap(self.tap_y(pin)) for pin in pins}
         if len(heights) == 1:
-            plan = self.plan_bar(net, pins, heights.pop(), width2, current_ma)
+            plan = self.plan_bar(pins, heights.pop(), width2, grid, current_ma)
+            self.check(net, plan)
             self.draw(net, plan)
             return plan[-1][1]
         if x is not None:
@@ -113,9 +124,7 @@ class Router:
         for candidate in candidates:
             plan = self.plan_trunk(net, pins, candidate, width2, width3, grid, current_ma)
             try:
-                for layer, box in plan:
-                    if layer in self.canvas.conductors:
-                        self.canvas.check_clear(layer, box, net)
+                self.check(net, plan)
             except ShortError as error:
                 first = first or error
                 continue
@@ -164,7 +173,7 @@ class Router:
             return shapes
         if pin.layer == "Metal1":
             columns, rows = cut_grid(via.cuts_for_current("Via1", current_ma))
-            cuts = self.cut_shapes("Metal1", x, y, columns, rows)
+            cuts = via.cut_boxes("Metal1", x, y, columns, rows)
             return cuts + self.pin_pad(pin, cuts, "Metal1", "V1.c1", "V1.c")
 
         # pins above Metal2: cuts down to Metal2 with pads on the metals between
@@ -174,7 +183,7 @@ class Router:
             lower = order[level]
             cut = via.CUTS[lower][0]
             columns, rows = cut_grid(via.cuts_for_current(cut, current_ma))
-            cuts = self.cut_shapes(lower, x, y, columns, rows)
+            cuts = via.cut_boxes(lower, x, y, columns, rows)
             shapes += cuts
             if level == top - 1:
                 upper_rule = via.CUTS[lower][6]
@@ -191,10 +200,7 @@ class Router:
         The pin encloses them if it covers them by the endcap rule on two
         opposite sides and by the side rule on the other two.
         """
-        x1 = min(box[0] for _, box in cuts)
-        y1 = min(box[1] for _, box in cuts)
-        x2 = max(box[2] for _, box in cuts)
-        y2 = max(box[3] for _, box in cuts)
+        x1, y1, x2, y2 = via.bounds(cuts)
         end, side = tech.rule(end_rule), tech.rule(side_rule)
         for grow_x, grow_y in ((end, side), (side, end)):
             need = (x1 - grow_x, y1 - grow_y, x2 + grow_x, y2 + grow_y)
@@ -203,25 +209,11 @@ class Router:
                 return []
         return [(layer, via.pad_box(layer, via.grow((x1, y1, x2, y2), max(end, side))))]
 
-    def cut_shapes(self, lower, x, y, columns, rows):
-        cut, size, *_ = via.CUTS[lower]
-        width, height, step = via.cut_array(lower, columns, rows)
-        side = tech.rule(size)
-        x0 = tech.snap(x - width / 2)
-        y0 = tech.snap(y - height / 2)
-        return [(cut, (x0 + i * step, y0 + j * step, tech.snap(x0 + i * step + side),
-                       tech.snap(y0 + j * step + side)))
-                for i in range(columns) for j in range(rows)]
-
     def enclosing(self, cuts, lower):
         """Box around cut shapes grown by the larger enclosure of both metals."""
         _, _, _, _, _, lower_rule, upper_rule = via.CUTS[lower]
         margin = max(tech.rule(lower_rule), tech.rule(upper_rule))
-        x1 = min(box[0] for _, box in cuts)
-        y1 = min(box[1] for _, box in cuts)
-        x2 = max(box[2] for _, box in cuts)
-        y2 = max(box[3] for _, box in cuts)
-        return via.grow((x1, y1, x2, y2), margin)
+        return via.grow(via.bounds(cuts), margin)
 
     def across(self, y, x1, x2, width, end):
         """Metal2 from x1 to x2 at y, past both ends by end, at least its area."""
@@ -229,8 +221,8 @@ class Router:
         half = width / 2
         return (left, tech.snap(y - half), right, tech.snap(y + half))
 
-    def plan_bar(self, net, pins, y, width, current_ma):
-        end = tech.rule("V1.a") / 2 + tech.rule("Mn.c1")
+    def plan_bar(self, pins, y, width, grid, current_ma):
+        end = crossing_end(grid)
         xs = []
         plan = []
         for pin in pins:
@@ -240,17 +232,13 @@ class Router:
             else:
                 xs.append(x1)
                 plan += self.landing(pin, x1, y, current_ma)
-        bar = self.across(y, min(xs), max(xs), width, end)
-        plan.append((HORIZONTAL, bar))
-        for layer, box in plan:
-            if layer in self.canvas.conductors:
-                self.canvas.check_clear(layer, box, net)
+        plan.append((HORIZONTAL, self.across(y, min(xs), max(xs), width, end)))
         return plan
 
     def plan_trunk(self, net, pins, x, width2, width3, grid, current_ma):
         columns, rows = grid
-        cut_w, cut_h, _ = via.cut_array("Metal2", columns, rows)
-        end = tech.snap_up(max(cut_w, cut_h) / 2 + tech.rule("Vn.c1"))
+        _, cut_h, _ = via.cut_array("Metal2", columns, rows)
+        end = crossing_end(grid)
         plan = []
         ys = []
         for pin in pins:
@@ -269,12 +257,18 @@ class Router:
                 tap = low
                 plan += self.landing(pin, tap, y, current_ma)
                 plan.append((HORIZONTAL, self.across(y, tap, x, width2, end)))
-            plan += self.cut_shapes("Metal2", x, y, columns, rows)
+            plan += via.cut_boxes("Metal2", x, y, columns, rows)
         half = width3 / 2
         low, high = lengthen(min(ys) - end, max(ys) + end, width3)
         trunk = (tech.snap(x - half), low, tech.snap(x + half), high)
         plan.append((VERTICAL, trunk))
         return plan
+
+    def check(self, net, plan):
+        """Every conductor of a plan clears every other net's shapes."""
+        for layer, box in plan:
+            if layer in self.canvas.conductors:
+                self.canvas.check_clear(layer, box, net)
 
     def draw(self, net, plan):
         for layer, box in plan:

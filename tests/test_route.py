@@ -6,6 +6,7 @@ import pytest
 
 from connect import Nets, centre
 from mekal import route, tech
+from mekal.devices import via
 from mekal.canvas import Canvas, ShortError
 from mekal.route import Pin, RouteError, Router
 
@@ -169,3 +170,21 @@ def test_line_width_limits():
     assert tech.line_width("Metal1", 0.5) == pytest.approx(0.5)
     with pytest.raises(ValueError, match="current_ma"):
         tech.line_width("Metal2", -1.0)
+
+
+@pytest.mark.parametrize("current", [0.0, 1.5])
+def test_bar_covers_its_cuts(current):
+    # two Metal1 pins at one height: every Via1 cut lies under the Metal2 bar
+    # with the endcap on both ends of the bar
+    canvas = Canvas("bar_cuts")
+    first = canvas.box("Metal1", 0.0, 0.0, 2.0, 2.0, net="N", check=True)
+    second = canvas.box("Metal1", 6.0, 0.0, 8.0, 2.0, net="N", check=True)
+    bar = Router(canvas).route("N", [Pin("Metal1", first), Pin("Metal1", second)],
+                               current_ma=current)
+    cuts = [shape.dbox for shape in canvas.cell.shapes(canvas.layer("Via1")).each()]
+    assert len(cuts) == 2 * route.cut_grid(via.cuts_for_current("Via1", current))[0] * \
+        route.cut_grid(via.cuts_for_current("Via1", current))[1]
+    end = tech.rule("Mn.c1")
+    assert min(cut.left for cut in cuts) - bar[0] >= end - 1e-9
+    assert bar[2] - max(cut.right for cut in cuts) >= end - 1e-9
+    assert min(cut.bottom for cut in cuts) >= bar[1] and max(cut.top for cut in cuts) <= bar[3]

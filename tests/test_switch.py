@@ -242,3 +242,8 @@ def test_table_against_sized_switch(tmp_path, corner, vdd):
     print(f"\n{record.name} at {corner}, {vdd} V: drop_sim = {figures['drop_mv']:.2f} mV, "
           f"drop_table = {predicted:.2f} mV")
     assert figures["drop_mv"] == pytest.approx(predicted, rel=0.05)
+
+
+def test_extra_supply_with_garbled_current_refused():
+    with pytest.raises(tech.RuleError, match="current_ma"):
+        Switch(**dict(BASE, current_ma={"1.2": 0.0332, "3.3": 0.0912, "5.0": "x"}))

@@ -49,19 +49,30 @@ def cut_array(lower, columns, rows):
     return width, height, pitch
 
 
-def draw_cuts(canvas, lower, x, y, columns, rows):
-    """A cut array centred on (x, y); returns its bounding box."""
+def cut_boxes(lower, x, y, columns, rows):
+    """Boxes of a cut array centred on (x, y), as (cut layer, box) pairs."""
     cut, size, *_ = CUTS[lower]
     width, height, pitch = cut_array(lower, columns, rows)
     side = tech.rule(size)
     x0 = tech.snap(x - width / 2)
     y0 = tech.snap(y - height / 2)
-    for i in range(columns):
-        for j in range(rows):
-            cx = x0 + i * pitch
-            cy = y0 + j * pitch
-            canvas.box(cut, cx, cy, cx + side, cy + side)
-    return (x0, y0, tech.snap(x0 + width), tech.snap(y0 + height))
+    return [(cut, (tech.snap(x0 + i * pitch), tech.snap(y0 + j * pitch),
+                   tech.snap(x0 + i * pitch + side), tech.snap(y0 + j * pitch + side)))
+            for i in range(columns) for j in range(rows)]
+
+
+def bounds(shapes):
+    """Box around (layer, box) pairs."""
+    return (min(box[0] for _, box in shapes), min(box[1] for _, box in shapes),
+            max(box[2] for _, box in shapes), max(box[3] for _, box in shapes))
+
+
+def draw_cuts(canvas, lower, x, y, columns, rows):
+    """A cut array centred on (x, y); returns its bounding box."""
+    cuts = cut_boxes(lower, x, y, columns, rows)
+    for cut, box in cuts:
+        canvas.box(cut, *box)
+    return bounds(cuts)
 
 
 def grow(box, margin):

@@ -85,26 +85,22 @@ class Switch:
 
 
 def read_currents(value):
-    """A number, or a table of supply (as text) to current, as sorted pairs."""
-    if isinstance(value, dict):
-        pairs = []
+    """One current, or a table of supply (as text) to current as sorted pairs."""
+    pairs = []
+    try:
+        if not isinstance(value, dict):
+            ron.check_current(value)
+            return value
         for supply, current in value.items():
-            try:
-                volts = float(supply)
-            except ValueError:
-                raise tech.RuleError(f"current_ma: '{supply}' is not a supply in V") from None
-            check_current(current)
-            pairs.append((volts, current))
-        if not pairs:
-            raise tech.RuleError("current_ma: the table of currents is empty")
-        return tuple(sorted(pairs))
-    check_current(value)
-    return value
-
-
-def check_current(value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-        raise tech.RuleError(f"current_ma: {value!r} is not a path current above 0 mA")
+            ron.check_current(current)
+            if not isinstance(supply, str) or not supply.replace(".", "", 1).isdigit():
+                raise ValueError(f"'{supply}' is not a supply in V")
+            pairs.append((float(supply), current))
+    except ValueError as error:
+        raise tech.RuleError(f"current_ma: {error}") from None
+    if not pairs:
+        raise tech.RuleError("current_ma: the table of currents is empty")
+    return tuple(sorted(pairs))
 
 
 # ----------------------------------------------------------------------------
