@@ -56,7 +56,7 @@ Severity is given as rated in the review of the plan.
      - high
      - The switch is sized for a window of peak drop, the offset loss and the current budget at 3.3 V enter the budgets, and the binding row power_ratio_mismatch holds the ratio under mismatch.
      - The switch_drop row of the reference switch, the power_ratio_mismatch row in CI, and a 40-sample power run at each corner and VRECT outside CI.
-     - drop window covered by the switch_drop row of ``signoff run signoff/primitives.toml`` and by ``tests/test_switch.py`` (``test_predicted_drop_in_window``, ``test_bounds_by_hand``, ``test_impossible_window_names_both_widths``, ``test_window_just_past_its_edge``, ``test_table_against_sized_switch``); the rectifier part is open, part not built yet (pending rows ``rectifier:spec:power_ratio_mismatch`` and ``unbuilt:rectifier:mismatch_power_run``)
+     - drop window covered by the switch_drop row of ``signoff run signoff/primitives.toml`` (met at every corner and both supplies, 100.8 mV to 130.2 mV, in .ci/run at commit 3768ce7 on 2026-12-20) and by ``tests/test_switch.py`` (``test_predicted_drop_in_window``, ``test_bounds_by_hand``, ``test_impossible_window_names_both_widths``, ``test_window_just_past_its_edge``, ``test_table_against_sized_switch``); the rectifier part is open, part not built yet (pending rows ``rectifier:spec:power_ratio_mismatch`` and ``unbuilt:rectifier:mismatch_power_run``)
    * - R5
      - The extreme corners first chosen were the mild pairings of process and temperature.
      - high

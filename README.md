@@ -63,7 +63,7 @@ Whatever lies inside the ring's opening is the guarded device, which LVS judges.
 The switch generator sizes each switch from `mekal/data/ron_w.toml`, the
 drain current per um of width of a fully-on hv device at every process, at
 -40, 27 and 125 C and at 1.2 V and 3.3 V. `make switch-table` writes it again
-with ngspice (about 35 s); CI reads the committed table and a test compares it
+with ngspice (34 s for its 300 runs on 8 cores, at commit e8667a3); CI reads the committed table and a test compares it
 with a fresh run at one point.
 Each guard_ring record of the sweep encloses one MOS row, and the ring ties the
 row's bulk or, where the ring is of the other kind, surrounds the row's own tie
