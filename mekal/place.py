@@ -5,6 +5,8 @@
 # their diffusion, so a strip between two sides must be the common source,
 # and every run of one side that has a source strip on both ends is even.
 
+import math
+
 from mekal import tech
 
 
@@ -78,3 +80,68 @@ def centre_of(pattern, side):
     """Mean finger position of one side, in finger pitches from the row's middle."""
     places = [index for index, name in enumerate(pattern) if name == side]
     return sum(places) / len(places) - (len(pattern) - 1) / 2
+
+
+# ----------------------------------------------------------------------------
+# Unit arrays
+# ----------------------------------------------------------------------------
+
+
+def grid_shape(total):
+    """Rows and columns of the squarest grid of exactly total units, rows <= columns."""
+    rows = int(total ** 0.5)
+    while total % rows:
+        rows -= 1
+    return rows, total // rows
+
+
+def centroid_grid(counts, rows, columns):
+    """Group index of every unit of a grid, each group's centroid on the centre.
+
+    Units are taken in pairs that mirror each other through the centre,
+    nearest the centre first. Each pair goes to the group with the best
+    score: twice its share of pairs still to place, less the units of that
+    group already beside the pair, so that equal groups come out as a
+    checkerboard. An odd group takes the centre unit, which only a grid of
+    odd rows and odd columns has.
+    """
+    if sum(counts) != rows * columns:
+        raise tech.RuleError(f"groups: {sum(counts)} units don't fill {rows} x {columns}")
+    odd = [group for group, count in enumerate(counts) if count % 2]
+    has_centre = rows % 2 == 1 and columns % 2 == 1
+    if len(odd) > 1 or (len(odd) == 1) != has_centre:
+        raise tech.RuleError(
+            f"groups: {', '.join(str(count) for count in counts)} can't be placed on a "
+            f"common centroid; at most one group may have an odd count")
+    grid = [[None] * columns for _ in range(rows)]
+    if odd:
+        grid[rows // 2][columns // 2] = odd[0]
+
+    # pairs through the centre, in rings, each ring by angle
+    centre_r, centre_c = (rows - 1) / 2, (columns - 1) / 2
+    pairs = []
+    for r in range(rows):
+        for c in range(columns):
+            mirror = (rows - 1 - r, columns - 1 - c)
+            if (r, c) < mirror:
+                dr, dc = r - centre_r, c - centre_c
+                pairs.append((dr * dr + dc * dc, math.atan2(dr, dc), (r, c), mirror))
+    pairs.sort()
+
+    def beside(cell, group):
+        r, c = cell
+        near = ((r + 1, c), (r - 1, c), (r, c + 1), (r, c - 1))
+        return sum(1 for a, b in near
+                   if 0 <= a < rows and 0 <= b < columns and grid[a][b] == group)
+
+    wanted = [count // 2 for count in counts]
+    placed = [0] * len(counts)
+    for _, _, first, second in pairs:
+        open_groups = [g for g in range(len(counts)) if placed[g] < wanted[g]]
+        group = max(open_groups,
+                    key=lambda g: (2 * (wanted[g] - placed[g]) / wanted[g]
+                                   - beside(first, g) - beside(second, g), -g))
+        placed[group] += 1
+        grid[first[0]][first[1]] = group
+        grid[second[0]][second[1]] = group
+    return grid

@@ -2,7 +2,7 @@
 # tech.py : SG13G2 layers and layout rule values, by rule name
 # ============================================================================
 # Rule values in um from "SG13G2 Open Source Layout Rules" (Rev. 0.4),
-# sections 2, 5 and 7.2.
+# sections 2, 5, 6.11 and 7.2.
 
 import math
 
@@ -32,6 +32,7 @@ LAYERS = {
     "Metal3.pin":    (30, 2),
     "Metal3.text":   (30, 25),
     "NWell":         (31, 0),
+    "MIM":           (36, 0),
     "ThickGateOx":   (44, 0),
     "Via3":          (49, 0),
     "Metal4":        (50, 0),
@@ -116,6 +117,7 @@ RULES = {
     "Mn.c1":   0.05,
     "Mn.d":    0.144,
     "Mn.e":    0.24,
+    "Mn.f":    0.60,
     # Via1
     "V1.a":    0.19,
     "V1.b":    0.22,
@@ -135,6 +137,15 @@ RULES = {
     "TV1.d":   0.42,
     "TM1.a":   1.64,
     "TM1.b":   1.64,
+    # MIM (MIM.f, MIM.g and MIM.gR in um2)
+    "MIM.a":   1.14,
+    "MIM.b":   0.60,
+    "MIM.c":   0.60,
+    "MIM.d":   0.36,
+    "MIM.e":   0.60,
+    "MIM.f":   1.30,
+    "MIM.g":   5625.0,
+    "MIM.gR":  174800.0,
     # Latch-up
     "LU.a":    20.0,
     "LU.b":    20.0,
@@ -200,13 +211,17 @@ def check_kit(kit):
         raise RuleError(f"kit: '{kit}' is not supported; mekal draws for {KIT} only")
 
 # ----------------------------------------------------------------------------
-# Electrical figures ("SG13G2 Open Source Process Specification", 2.13, 2.15)
+# Electrical figures ("SG13G2 Open Source Process Specification", 2.12, 2.13, 2.15)
 # ----------------------------------------------------------------------------
 
 SHEET_OHM = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088}
 
 CUT_MAX_MA = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4,
               "TopVia1": 1.4}
+
+# MIM capacitance per area (CMIMA, fF/um2) and per perimeter (CMIMP, fF/um), 2.12
+MIM_AREA_FF      = 1.5
+MIM_PERIMETER_FF = 0.040
 
 # metal: (current of a narrow line in mA, up to this width in um, mA per um above)
 LINE_MAX_MA = {

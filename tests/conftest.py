@@ -23,11 +23,13 @@ RECORDS = sweep.load(SWEEP)
 SELECTIONS = {
     "sweep_record":       lambda kind, record: True,
     "pair_record":        lambda kind, record: kind == "diff_pair",
-    "ringed_record":      lambda kind, record: kind == "guard_ring" or record.ring,
+    "ringed_record":      lambda kind, record: kind == "guard_ring" or getattr(record, "ring", False),
     "ring_record":        lambda kind, record: kind == "guard_ring",
-    "mos_record":         lambda kind, record: kind != "guard_ring" or record.device,
+    "mos_record":         lambda kind, record: kind not in ("guard_ring", "cap_array") or
+                                                   (kind == "guard_ring" and bool(record.device)),
     "mirror_record":      lambda kind, record: kind == "current_mirror",
     "switch_record":      lambda kind, record: kind == "switch",
+    "caps_record":        lambda kind, record: kind == "cap_array",
 }
 
 

@@ -10,7 +10,7 @@ import subprocess
 
 from mekal import tech
 
-MODEL_LIBRARY = ("libs.tech", "ngspice", "models", "cornerMOShv.lib")
+MODELS        = ("libs.tech", "ngspice", "models")
 KIT_SETTINGS  = ("libs.tech", "ngspice", ".spiceinit")
 ONE_THREAD    = b"set num_threads=1\n"
 ERROR_LINE    = re.compile(r"\berror\b", re.I)
@@ -57,17 +57,24 @@ def write_settings(folder):
         stream.write(settings + ONE_THREAD)
 
 
-def compose(bench_text, include, corner="mos_tt", temperature=27, vdd=3.3):
-    """Bench deck with the model header and the subcircuit file ahead of its body."""
+def compose(bench_text, include, corner="mos_tt", temperature=27, vdd=3.3, sections=()):
+    """Bench deck with the model header and the subcircuit file ahead of its body.
+
+    sections adds (library file, section) pairs of the kit's other corner
+    libraries, such as ("cornerCAP.lib", "cap_typ").
+    """
     lines = bench_text.splitlines()
     if not lines:
         raise MeasureError("the bench deck is empty")
-    library = os.path.join(kit_folder(), *MODEL_LIBRARY)
-    if not os.path.isfile(library):
-        raise MeasureError(f"{library} is missing")
+    libraries = []
+    for name, section in (("cornerMOShv.lib", corner),) + tuple(sections):
+        library = os.path.join(kit_folder(), *MODELS, name)
+        if not os.path.isfile(library):
+            raise MeasureError(f"{library} is missing")
+        libraries.append(f".lib {library} {section}")
     header = [
         lines[0],
-        f".lib {library} {corner}",
+        *libraries,
         f".temp {temperature}",
         f".param vdd={vdd}",
         "* iteration limits, ngspice defaults",
@@ -81,7 +88,7 @@ def compose(bench_text, include, corner="mos_tt", temperature=27, vdd=3.3):
 
 
 def run_bench(bench_text, netlist_text, folder, corner="mos_tt", temperature=27, vdd=3.3,
-              names=("vos_uv",)):
+              names=("vos_uv",), sections=()):
     """Run a bench deck on a subcircuit in ngspice and return its figures."""
     executable = shutil.which("ngspice")
     if executable is None:
@@ -95,7 +102,7 @@ def run_bench(bench_text, netlist_text, folder, corner="mos_tt", temperature=27,
     with open(include, "w") as stream:
         stream.write(netlist_text if netlist_text.endswith("\n") else netlist_text + "\n")
     with open(os.path.join(folder, "deck.sp"), "w") as stream:
-        stream.write(compose(bench_text, include, corner, temperature, vdd))
+        stream.write(compose(bench_text, include, corner, temperature, vdd, sections))
 
     # simulation
     environment = dict(os.environ, SPICE_USERINIT_DIR=folder, PDK=tech.KIT)

@@ -1,0 +1,205 @@
+# ============================================================================
+# test_cap_array.py : cap array records, placement, views and capacitance
+# ============================================================================
+
+import os
+from collections import Counter
+from fractions import Fraction
+
+import pytest
+
+from mekal import place, tech
+from mekal.devices import mim
+from mekal.measure import spice
+from mekal.primitives import cap_array
+from mekal.primitives.cap_array import CapArray
+
+ROOT  = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCH = os.path.join(ROOT, "benches", "caps", "caps.sp")
+
+
+def record(**changes):
+    values = dict(name="caps_test", w=5.0, l=5.0, groups=[8, 8])
+    values.update(changes)
+    return CapArray(**values)
+
+
+# ----------------------------------------------------------------------------
+# Record limits
+# ----------------------------------------------------------------------------
+
+
+def test_least_unit_is_legal():
+    record(w=1.14, l=1.145)
+
+
+def test_width_one_step_under_mim_a_refused():
+    with pytest.raises(tech.RuleError, match=r"w: 1\.135 um .*MIM\.a"):
+        record(w=1.135, l=2.0)
+
+
+def test_area_just_under_mim_f_refused():
+    # 1.14 x 1.14 is 1.2996 um2, under the 1.3 um2 of MIM.f
+    with pytest.raises(tech.RuleError, match=r"1\.2996 um2 .*MIM\.f"):
+        record(w=1.14, l=1.14)
+
+
+def test_largest_unit_is_legal_and_one_step_more_refused():
+    record(w=75.0, l=75.0, groups=[2, 2])
+    with pytest.raises(tech.RuleError, match=r"MIM\.g"):
+        record(w=75.0, l=75.005, groups=[2, 2])
+
+
+def test_total_mim_area_just_past_mim_gr_refused():
+    # 36 units with the dummies: 69.68 x 69.68 gives 174791 um2, one step more 174803 um2
+    record(w=69.68, l=69.68, groups=[8, 8])
+    with pytest.raises(tech.RuleError, match=r"174803 um2 .*MIM\.gR"):
+        record(w=69.685, l=69.68, groups=[8, 8])
+
+
+@pytest.mark.parametrize("groups", [[3, 5], [1, 1], [1, 3, 5]])
+def test_two_odd_groups_refused(groups):
+    with pytest.raises(tech.RuleError, match="common centroid"):
+        record(groups=groups)
+
+
+@pytest.mark.parametrize("groups", [[], "8,8", [0, 4], [8.0, 8], [True, 2], 16])
+def test_garbled_groups_refused(groups):
+    with pytest.raises(tech.RuleError, match="groups"):
+        record(groups=groups)
+
+
+def test_off_grid_unit_refused():
+    with pytest.raises(tech.RuleError, match="off the 5 nm grid"):
+        record(w=5.002)
+
+
+def test_wrong_kit_refused():
+    with pytest.raises(tech.RuleError, match="nokit"):
+        record(kit="nokit")
+
+
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
+
+
+def test_every_group_on_the_centre(caps_record):
+    rows, columns = caps_record.shape()
+    pattern = caps_record.pattern()
+    centre = (Fraction(rows - 1, 2), Fraction(columns - 1, 2))
+    for group, count in enumerate(caps_record.groups):
+        cells = [(r, c) for r in range(rows) for c in range(columns) if pattern[r][c] == group]
+        assert len(cells) == count
+        mean = (Fraction(sum(r for r, _ in cells), count), Fraction(sum(c for _, c in cells), count))
+        assert mean == centre, f"group {group + 1} of {caps_record.name} at {mean}"
+
+
+def test_dummy_ring_is_bot(caps_record):
+    nets = caps_record.units()
+    ring = nets[0] + nets[-1] + [line[0] for line in nets] + [line[-1] for line in nets]
+    assert set(ring) == {"BOT"}
+    inner = Counter(net for line in nets[1:-1] for net in line[1:-1])
+    assert inner == {f"TOP{g + 1}": count for g, count in enumerate(caps_record.groups)}
+
+
+def test_equal_groups_come_out_as_a_checkerboard():
+    pattern = place.centroid_grid([8, 8], 4, 4)
+    for r in range(4):
+        for c in range(3):
+            assert pattern[r][c] != pattern[r][c + 1]
+
+
+def test_odd_group_takes_the_centre():
+    assert place.centroid_grid([8, 1], 3, 3)[1][1] == 1
+
+
+# ----------------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------------
+
+
+def test_netlist_has_every_unit_top_plate_first(caps_record):
+    text = cap_array.netlist(caps_record)
+    lines = [line.split() for line in text.splitlines() if line.startswith("X")]
+    assert text.splitlines()[2].split()[2:] == caps_record.ports
+    size = f"w={tech.snap(caps_record.w):g}u l={tech.snap(caps_record.l):g}u"
+    assert all(" ".join(line[4:6]) == size and line[3] == "cap_cmim" for line in lines)
+    tops = Counter(line[1] for line in lines)
+    assert all(line[2] == "BOT" for line in lines)
+    rows, columns = caps_record.shape()
+    assert tops["BOT"] == (rows + 2) * (columns + 2) - rows * columns
+    for group, count in enumerate(caps_record.groups):
+        assert tops[f"TOP{group + 1}"] == count
+
+
+def test_layout_units_and_labels(caps_record, written_gds):
+    layout = written_gds(caps_record)
+    cell = layout.top_cell()
+    mims = list(cell.each_shape(layout.find_layer(*tech.LAYERS["MIM"])))
+    rows, columns = caps_record.shape()
+    assert len(mims) == (rows + 2) * (columns + 2)
+    sizes = {(tech.snap(shape.dbox.width()), tech.snap(shape.dbox.height())) for shape in mims}
+    assert sizes == {(caps_record.w, caps_record.l)}
+    texts = {shape.text.string for shape in
+             cell.each_shape(layout.find_layer(*tech.LAYERS["Metal3.text"]))}
+    assert texts == set(caps_record.ports)
+
+
+def test_cuts_of_a_wide_unit_are_spread_and_bounded():
+    centres = mim.cut_centres(75.0)
+    assert len(centres) == mim.CUTS_MOST
+    half = tech.rule("TV1.a") / 2
+    assert centres[0] - half >= tech.rule("MIM.d") - 1e-9
+    assert 75.0 - centres[-1] - half >= tech.rule("MIM.d") - 1e-9
+    gaps = [b - a - 2 * half for a, b in zip(centres, centres[1:])]
+    assert min(gaps) >= tech.rule("TV1.b") - 1e-9
+
+
+def test_least_unit_holds_one_cut_inside_mim_d():
+    assert mim.cut_centres(1.14) == [0.57]
+    centre = mim.cut_centres(1.145)[0]
+    half = tech.rule("TV1.a") / 2
+    assert centre - half >= tech.rule("MIM.d") - 1e-9
+    assert 1.145 - centre - half >= tech.rule("MIM.d") - 1e-9
+
+
+# ----------------------------------------------------------------------------
+# Capacitance: the kit's model against the process's figures
+# ----------------------------------------------------------------------------
+
+
+def run_caps(netlist, folder):
+    with open(BENCH) as stream:
+        bench = stream.read()
+    return spice.run_bench(bench, netlist, folder, sections=(("cornerCAP.lib", "cap_typ"),),
+                           names=("c1_ff", "c2_ff", "ratio_error_pct"))
+
+
+def test_reference_group_matches_area_and_perimeter(tmp_path):
+    # 8 units of 5 x 5 um: 8 x (1.5 fF/um2 x 25 um2 + 0.040 fF/um x 20 um) = 306.4 fF
+    reference = record(name="caps_ref")
+    figures = run_caps(cap_array.netlist(reference), tmp_path / "run")
+    hand = 8 * mim.capacitance_ff(5.0, 5.0)
+    print(f"\ncaps_ref schematic at tt: C(TOP1) = {figures['c1_ff']:.2f} fF, "
+          f"C(TOP2) = {figures['c2_ff']:.2f} fF, hand {hand:.2f} fF")
+    assert hand == pytest.approx(306.4)
+    assert figures["c1_ff"] == pytest.approx(hand, rel=0.005)
+    assert figures["c2_ff"] == pytest.approx(hand, rel=0.005)
+    assert abs(figures["ratio_error_pct"]) < 1e-6
+
+
+def test_bench_sense_with_one_short_unit(tmp_path):
+    # one TOP2 unit 4.5 um long: TOP1 is larger, so the error reads positive
+    reference = record(name="caps_ref")
+    netlist = cap_array.netlist(reference)
+    line = "XC1_TOP2 TOP2 BOT cap_cmim w=5u l=5u m=1"
+    assert netlist.count(line) == 1
+    netlist = netlist.replace(line, "XC1_TOP2 TOP2 BOT cap_cmim w=5u l=4.5u m=1")
+    figures = run_caps(netlist, tmp_path / "run")
+    top1 = 8 * mim.capacitance_ff(5.0, 5.0)
+    top2 = 7 * mim.capacitance_ff(5.0, 5.0) + mim.capacitance_ff(5.0, 4.5)
+    hand = (top1 / top2 - 1) * 100
+    print(f"\nshort unit: ratio_error_pct = {figures['ratio_error_pct']:.4f}, hand {hand:.4f}")
+    assert hand == pytest.approx(1.2524, abs=1e-3)
+    assert figures["ratio_error_pct"] == pytest.approx(hand, abs=0.01)
