@@ -11,7 +11,7 @@ CONFIGS := signoff/primitives.toml
 # the kit's .spiceinit names its models through $PDK
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build test rings signoff switch-table pending clean
+.PHONY: all setup build test rings check signoff switch-table pending clean
 
 all: build
 
@@ -45,7 +45,17 @@ rings: build
 	    done; \
 	done
 
-signoff: build rings
+# centroids of every pair and cap array, and the guard ring around every device
+check: build
+	for sweep in $(SWEEPS); do \
+	    lines=$$($(BIN)/mekal list --checks $$sweep) || exit 1; \
+	    echo "$$lines" | while read -r cell flags; do \
+	        [ -n "$$cell" ] || continue; \
+	        $(BIN)/mekal check build/gds/$$cell.gds $$cell $$flags || exit 1; \
+	    done || exit 1; \
+	done
+
+signoff: build rings check
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # on-current per width of the hv switches, which the switch generator reads

@@ -11,6 +11,7 @@ from mekal.canvas import ShortError
 from mekal.netlist import write_text
 from mekal.primitives import GENERATORS
 from mekal.tech import RuleError
+from mekal.verify.check import CHECKS, check_cell, checks_of
 from mekal.verify.ring import RingCheckError, check_ring
 
 
@@ -40,10 +41,26 @@ def main(argv=None):
     command = commands.add_parser("list", help="print the record names of a sweep file")
     command.add_argument("sweep")
     command.add_argument("--kind", help="only the records of this generator")
+    command.add_argument("--checks", action="store_true",
+                         help="print each record that mekal check judges, with its flags")
     command = commands.add_parser("ring-check", help="check the guard ring of a ring cell in a GDS file")
     command.add_argument("gds")
     command.add_argument("cell")
+    checker = commands.add_parser("check", help="check the centroids and the guard ring "
+                                                "of a cell in a GDS file")
+    checker.add_argument("gds")
+    checker.add_argument("cell")
+    checker.add_argument("--pair", action="store_true",
+                         help="INP and INN gate centroids on the pair's axis")
+    checker.add_argument("--caps", action="store_true",
+                         help="every TOP group's unit centroid on the array's centre")
+    checker.add_argument("--ring", action="store_true",
+                         help="a closed guard ring around every device")
     arguments = parser.parse_args(argv)
+    if arguments.command == "check":
+        wanted = [name for name in CHECKS if getattr(arguments, name)]
+        if not wanted:
+            checker.error("name at least one check: --pair, --caps or --ring")
 
     try:
         if arguments.command == "build":
@@ -56,6 +73,18 @@ def main(argv=None):
             if failures:
                 return 1
             print(f"ring-check {arguments.cell}: pass")
+        elif arguments.command == "check":
+            failures, notes = check_cell(arguments.gds, arguments.cell, wanted)
+            for failure in failures:
+                print(f"check {arguments.cell}: {failure}")
+            if failures:
+                return 1
+            print(f"check {arguments.cell}: pass; {'; '.join(notes)}")
+        elif arguments.checks:
+            for kind, record in sweep.load(arguments.sweep):
+                names = checks_of(kind, record)
+                if arguments.kind in (None, kind) and names:
+                    print(record.name, " ".join(f"--{name}" for name in names))
         else:
             for kind, record in sweep.load(arguments.sweep):
                 if arguments.kind in (None, kind):
@@ -64,7 +93,10 @@ def main(argv=None):
         print(f"mekal: {error}", file=sys.stderr)
         return 1
     except RingCheckError as error:
-        print(f"mekal: {error}", file=sys.stderr)
+        if arguments.command == "check":
+            print(f"check {arguments.cell}: {error}", file=sys.stderr)
+        else:
+            print(f"mekal: {error}", file=sys.stderr)
         return 2
     return 0
 
