@@ -61,3 +61,16 @@ def test_fault_is_caught(fault, tmp_path):
     result = run(folder, CHECK + flags)
     assert result.returncode == 1, result.stdout + result.stderr
     assert says in result.stdout.splitlines()
+
+
+def test_moved_finger_offset_by_hand():
+    # one of 8 INP fingers one gate pitch (L and one diffusion strip) out: pitch / 8
+    from mekal import sweep
+    from mekal.devices import mos
+    found = [r for _, r in sweep.load(ROOT / "designs" / "primitives" / "sweep.toml")
+             if r.name == CELL]
+    pair = found[0]
+    hand = (pair.l + mos.strip_width()) / pair.fingers
+    printed = float(FAULTS["finger_moved"][1].split(" lies ")[1].split(" um")[0])
+    assert hand == pytest.approx(0.1725, abs=1e-9)
+    assert printed == pytest.approx(hand, abs=1e-6)

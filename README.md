@@ -41,24 +41,31 @@ test dependencies. CI runs both through `.ci/run`, which also prints
 | path | contents |
 |------|----------|
 | `mekal/tech.py` | layers and rule values of SG13G2, by rule name |
-| `mekal/devices/` | hv MOS rows and via stacks from Activ to TopMetal1 |
+| `mekal/devices/` | hv MOS rows, via stacks from Activ to TopMetal1, and MIM units |
 | `mekal/place.py` | common-centroid and interdigitated finger orders |
 | `mekal/route.py` | Manhattan router, Metal2 across and Metal3 up and down |
-| `mekal/primitives/` | diff pair, guard rings, cascoded current mirror and switch |
+| `mekal/primitives/` | diff pair, guard rings, cascoded current mirror, switch and MIM cap array |
 | `mekal/templates/` | one SPICE template per generator |
 | `mekal/data/` | on-current per width of the hv switches, written by `benches/switch/characterise.py` |
-| `mekal/verify/` | own layout checks |
+| `mekal/verify/` | own layout checks (`mekal ring-check`, `mekal check`) |
 | `mekal/measure/` | ngspice bench runs and own measurements |
 | `designs/primitives/sweep.toml` | the records of the release 0.1 primitives |
 | `benches/` | ngspice decks held to the specification |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
-| `doc/` | datasheets and the design review |
+| `doc/` | the datasheet of the primitives (`doc/primitives.rst`) and the design review |
 
 `mekal build SWEEP` writes `build/gds/NAME.gds` and `build/spice/NAME.spice`
 for every record of a sweep file, and writes nothing when any record breaks a
 rule. `mekal ring-check GDS CELL` checks that the outer guard ring of a cell is
 one closed net of contacted Activ under its implant or well, carrying one label.
 Whatever lies inside the ring's opening is the guarded device, which LVS judges.
+`mekal check GDS CELL --pair --caps --ring` reads the written GDS and checks
+what the flags name. With `--pair`, each side's gate-area centroid must lie on
+the pair's axis within one grid step (5 nm). With `--caps`, each group's unit
+centroid must lie on the array's centre within one grid step. With `--ring`, a
+closed guard ring must enclose every device. `mekal list --checks SWEEP` gives
+each record's flags, and `make check` runs them all. `make signoff` runs both
+own checks before `signoff`.
 
 The switch generator sizes each switch from `mekal/data/ron_w.toml`, the
 drain current per um of width of a fully-on hv device at every process, at
