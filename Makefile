@@ -62,6 +62,13 @@ signoff: build rings check
 switch-table: setup
 	$(BIN)/python benches/switch/characterise.py
 
+# the datasheet prints the run's last line, so the whole output is kept
+.PHONY: datasheet
+datasheet: build
+	mkdir -p build/signoff
+	signoff run signoff/primitives.toml 2>&1 | tee build/signoff/primitives.out
+	$(BIN)/python doc/primitives/generate.py
+
 pending:
 	@cat signoff/pending
 

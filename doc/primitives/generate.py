@@ -1,0 +1,732 @@
+# ============================================================================
+# generate.py : tables and layout pictures of the primitives datasheet
+# ============================================================================
+
+import argparse
+import csv
+import dataclasses
+import datetime
+import hashlib
+import json
+import os
+import re
+import struct
+import subprocess
+import sys
+import tomllib
+import zlib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+import klayout.db as db                                    # noqa: E402
+import klayout.lay as lay                                  # noqa: E402
+
+from mekal import sweep, tech                              # noqa: E402
+from mekal.primitives import GENERATORS                    # noqa: E402
+
+SWEEP     = ROOT / "designs" / "primitives" / "sweep.toml"
+CONFIG    = ROOT / "signoff" / "primitives.toml"
+RUN_NAME  = "primitives"
+GENERATOR = "doc/primitives/generate.py"
+OUTPUTS   = ("doc/primitives.rst", "doc/primitives/")
+
+KINDS = ("diff_pair", "current_mirror", "switch", "cap_array", "guard_ring")
+
+# picture of each primitive: a reference record by its [vars] entry, or a record name
+PICTURES = {
+    "diff_pair":      "$reference_pair",
+    "current_mirror": "$reference_mirror",
+    "switch":         "$reference_switch",
+    "cap_array":      "$reference_caps",
+    "guard_ring":     "ring_sub_pmos",
+}
+PICTURE_SIZE  = (900, 600)
+LAYER_COLOURS = "libs.tech/klayout/tech/sg13g2.lyp"
+
+# binding row of each primitive's reference record
+BINDING = {
+    "diff_pair":      "pair_offset",
+    "current_mirror": "mirror_ratio",
+    "switch":         "switch_drop",
+    "cap_array":      "cap_ratio",
+}
+
+# checks whose figures and files the datasheet reads
+READ_CHECKS = ("drc", "lvs", "pex", "spec")
+
+UNITS = {
+    "w": "um", "l": "um", "cas_w": "um", "cas_l": "um", "ring_width": "um",
+    "inner_w": "um", "inner_h": "um", "width": "um",
+    "current_ma": "mA", "drop_min_mv": "mV", "drop_max_mv": "mV",
+}
+HIDDEN = ("name", "kit", "sizing")
+
+VERDICT   = re.compile(r"^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)\b")
+FIGURE    = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+WIRING    = re.compile(r"^(Cw\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+INSTANCE  = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+cap_cmim\b")
+SUBSTRATE = "untied_substrate"
+
+
+class DatasheetError(Exception):
+    """An input of the datasheet that is missing, garbled or out of step."""
+
+
+# ----------------------------------------------------------------------------
+# The signoff run
+# ----------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class Run:
+    verdict: str            # last line that signoff printed
+    date: str               # end of the run, UTC
+    commit: str
+    report: dict
+    folder: Path            # build/signoff/primitives
+    build: Path
+
+    def stamp(self):
+        return f"the signoff run of {self.date} on commit {self.commit}"
+
+
+def read_json(path):
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; make datasheet runs signoff, which writes it")
+    try:
+        data = json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise DatasheetError(f"{path} is not a signoff report ({error})") from None
+    for key in ("verdict", "figures", "checks", "inputs"):
+        if not isinstance(data, dict) or key not in data:
+            raise DatasheetError(f"{path} is not a signoff report (no '{key}')")
+    return data
+
+
+def verdict_line(path):
+    """The last line of the saved signoff output, which must be its verdict."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; make datasheet saves the output of "
+                             f"signoff run there")
+    lines = [line.rstrip() for line in path.read_text(errors="replace").splitlines()]
+    lines = [line for line in lines if line]
+    if not lines:
+        raise DatasheetError(f"{path} is empty")
+    last = lines[-1]
+    if not VERDICT.match(last):
+        raise DatasheetError(f"{path}: the last line is not a signoff verdict: {last!r}")
+    return last
+
+
+def commit_of(root):
+    """Short commit of HEAD, its time, and whether tracked inputs differ from it."""
+    try:
+        head = git(root, "rev-parse", "--short", "HEAD").strip()
+        seconds = int(git(root, "log", "-1", "--format=%ct", "HEAD"))
+        status = git(root, "status", "--porcelain", "--untracked-files=no")
+    except (OSError, ValueError, subprocess.CalledProcessError) as error:
+        raise DatasheetError(f"git can't name the commit of {root} ({error})") from None
+
+    # the datasheet and its generated files are outputs of the run, not inputs
+    changed = [line[3:] for line in status.splitlines() if line.strip()]
+    changed = [path for path in changed if not path.startswith(OUTPUTS)]
+    text = head + (" with uncommitted changes" if changed else "")
+    return text, seconds
+
+
+def git(root, *arguments):
+    done = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True,
+                          check=True)
+    return done.stdout
+
+
+def read_run(build):
+    """The saved output and the report of one run, checked against each other."""
+    output = build / "signoff" / f"{RUN_NAME}.out"
+    folder = build / "signoff" / RUN_NAME
+    line = verdict_line(output)
+    word = VERDICT.match(line).group(1)
+    if word == "ERROR":
+        raise DatasheetError(f"{output}: signoff could not read the configuration ({line})")
+    if word == "PARTIAL":
+        raise DatasheetError(f"{output}: the run left checks out ({line}); the datasheet "
+                             f"needs a whole run")
+    report = read_json(folder / "report.json")
+    for name in READ_CHECKS:
+        status = report["checks"].get(name, {}).get("status")
+        if status not in ("pass", "fail"):
+            raise DatasheetError(f"{folder / 'report.json'}: the check {name} did not run "
+                                 f"(status {status})")
+    if report["verdict"] != word:
+        raise DatasheetError(
+            f"{folder / 'report.json'} gives the verdict {report['verdict']} but {output} "
+            f"ends in {line!r}, so they come from different runs")
+
+    # the report is written just before the verdict line
+    ended = output.stat().st_mtime
+    if (folder / "report.json").stat().st_mtime > ended + 2:
+        raise DatasheetError(f"{folder / 'report.json'} is newer than {output}; run "
+                             f"make datasheet again")
+    commit, committed = commit_of(ROOT)
+    if committed > ended:
+        raise DatasheetError(f"{output} is older than the commit at HEAD; run make "
+                             f"datasheet again")
+    date = datetime.datetime.fromtimestamp(ended, tz=datetime.timezone.utc)
+    return Run(line, date.strftime("%Y-%m-%d %H:%M UTC"), commit, report, folder, build)
+
+
+# ----------------------------------------------------------------------------
+# Configuration and records
+# ----------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class Config:
+    vars: dict
+    corners: list           # corner names, in the limits' order
+    rows: list              # [[spec]] tables
+    benches: list           # [[bench]] tables
+
+    def cell(self, name):
+        """A cell name, or the [vars] entry that a $name stands for."""
+        if name.startswith("$"):
+            if name[1:] not in self.vars:
+                raise DatasheetError(f"{CONFIG}: [vars] has no entry {name[1:]}")
+            return self.vars[name[1:]]
+        return name
+
+
+def load_toml(path):
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{path}: can't read the configuration ({error})") from None
+
+
+def read_config(path=CONFIG):
+    data = load_toml(path)
+    limits = load_toml(ROOT / data["include"]) if "include" in data else {}
+    corners = [corner["name"] for corner in limits.get("corner", [])]
+    if not corners:
+        raise DatasheetError(f"{path}: its limits name no corner")
+    return Config(data.get("vars", {}), corners, limits.get("spec", []),
+                  data.get("bench", []))
+
+
+def read_records(path=SWEEP):
+    """Records of the sweep file, by kind, in file order."""
+    try:
+        loaded = sweep.load(path)
+    except sweep.SweepError as error:
+        raise DatasheetError(str(error)) from None
+    records = {kind: [record for found, record in loaded if found == kind] for kind in KINDS}
+    for kind, chosen in records.items():
+        if not chosen:
+            raise DatasheetError(f"{path} holds no {kind} record")
+    return records
+
+
+# ----------------------------------------------------------------------------
+# Text
+# ----------------------------------------------------------------------------
+
+
+def list_table(header, rows, widths=None):
+    """A list-table; a blank cell is an error, never a table with a gap."""
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(str(width) for width in widths))
+    lines.append("")
+    for row in [header] + rows:
+        if len(row) != len(header):
+            raise DatasheetError(f"a table row has {len(row)} cells against {len(header)}: "
+                                 f"{row}")
+        for index, cell in enumerate(row):
+            text = str(cell).strip()
+            if not text:
+                raise DatasheetError(f"a table cell is blank in the row {row}")
+            lines.append(("   * - " if index == 0 else "     - ") + text)
+    return "\n".join(lines) + "\n"
+
+
+def plain(text):
+    """Text from signoff, with the characters that reStructuredText reads escaped."""
+    return re.sub(r"([\\`*_|<>\[\]])", r"\\\1", text)
+
+
+def number(value, digits=5):
+    return f"{value:.{digits}g}"
+
+
+def parameter(value):
+    """A record's parameter as the sweep file gives it."""
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, float):
+        return f"{value:g}"
+    if isinstance(value, tuple) and value and isinstance(value[0], tuple):
+        return ", ".join(f"{current:g} at {supply:g} V" for supply, current in value)
+    if isinstance(value, tuple):
+        return ", ".join(parameter(item) for item in value)
+    if value == "":
+        return "none"
+    return str(value)
+
+
+def condition(text):
+    """Where a value was taken, as 'vdd=1.2' becomes 'at 1.2 V'."""
+    text = re.sub(r"\bvdd=(\S+)", r"at \1 V", text.strip())
+    return text
+
+
+def split_where(where):
+    """Corner and condition of a values.csv place, as 'ss_cold vdd=1.2'."""
+    corner = re.split(r"[ ,]", where.strip(), maxsplit=1)[0]
+    rest = where.strip()[len(corner):].lstrip(" ,")
+    return corner, condition(rest)
+
+
+# ----------------------------------------------------------------------------
+# Tables of the sweep
+# ----------------------------------------------------------------------------
+
+
+def sweep_table(kind, records):
+    """Every record of one primitive with its parameters."""
+    fields = [field.name for field in dataclasses.fields(records[0]) if field.name not in HIDDEN]
+    header = ["record"] + [f"{name} ({UNITS[name]})" if name in UNITS else name
+                           for name in fields]
+    extra = kind == "cap_array"
+    if extra:
+        header += ["active units", "with dummy ring"]
+    rows = []
+    for record in records:
+        row = [record.name] + [parameter(getattr(record, name)) for name in fields]
+        if "cas_fingers" in fields and record.cas_fingers == 0:
+            row[fields.index("cas_fingers") + 1] = "0 (as fingers)"
+        if extra:
+            count_rows, columns = record.shape()
+            row += [f"{count_rows} x {columns}", f"{count_rows + 2} x {columns + 2}"]
+        rows.append(row)
+    return list_table(header, rows)
+
+
+def sizing_table(records):
+    """Width bounds and the drawn row of every switch record."""
+    header = ["record", "least width (um)", "most width (um)", "drawn width (um)",
+              "fingers", "finger width (um)", "Metal2 track (um)"]
+    rows = []
+    for record in records:
+        sizing = record.sizing
+        rows.append([
+            record.name,
+            f"{sizing.least_um:.3f} ({sizing.weakest[0]}, {sizing.weakest[1]:g} V)",
+            f"{sizing.most_um:.3f} ({sizing.strongest[0]}, {sizing.strongest[1]:g} V)",
+            f"{sizing.width:g}", str(sizing.fingers), f"{sizing.finger_w:g}",
+            f"{sizing.track_w:g}",
+        ])
+    return list_table(header, rows)
+
+
+def area_table(records, report, sizes):
+    """Area of every record from the run's CELL.area_um2 figures, with its outline."""
+    rows = []
+    for record in records:
+        key = f"{record.name}.area_um2"
+        value = report["figures"].get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise DatasheetError(f"report.json has no figure {key}; the sweep and the run "
+                                 f"differ, so run make datasheet again")
+        width, height = sizes[record.name]
+        rows.append([record.name, f"{value:.2f}", f"{width:.2f}", f"{height:.2f}"])
+    return list_table(["record", "area (um2)", "width (um)", "height (um)"], rows)
+
+
+def check_records(records, report):
+    """The run judged exactly these records, each with the netlist that it renders now."""
+    inputs = report["inputs"]
+    judged = {key[len("build/spice/"):-len(".spice")] for key in inputs
+              if key.startswith("build/spice/") and key.endswith(".spice")}
+    swept = {record.name for chosen in records.values() for record in chosen}
+    if judged != swept:
+        missing = sorted(swept - judged) or ["none"]
+        extra = sorted(judged - swept) or ["none"]
+        raise DatasheetError(
+            f"the run's cells differ from the sweep (not run: {', '.join(missing)}; not in "
+            f"the sweep: {', '.join(extra)}); run make datasheet again")
+    for kind, chosen in records.items():
+        module = GENERATORS[kind][1]
+        for record in chosen:
+            digest = hashlib.sha256(module.netlist(record).encode()).hexdigest()
+            if digest != inputs[f"build/spice/{record.name}.spice"]:
+                raise DatasheetError(f"record {record.name} renders a netlist other than the "
+                                     f"one that the run judged; run make datasheet again")
+
+
+# ----------------------------------------------------------------------------
+# Tables of the run
+# ----------------------------------------------------------------------------
+
+
+def run_table(run):
+    """Verdict, date and commit of the run, and the status of each check."""
+    rows = [
+        ["verdict (last line printed)",
+         plain(run.verdict) if "`" in run.verdict else f"``{run.verdict}``"],
+        ["date of the run", run.date],
+        ["commit", run.commit],
+        ["signoff version", str(run.report.get("version", "not given"))],
+    ]
+    summary = list_table(["item", "value"], rows, widths=[30, 70])
+
+    rows = []
+    for name, check in run.report["checks"].items():
+        if not isinstance(check, dict) or "status" not in check:
+            raise DatasheetError(f"report.json: the check {name} has no status")
+        failed = [item for item in check.get("items", []) if item.get("status") == "fail"]
+        text = "; ".join(f"{item['name']} ({item.get('text', 'no text')})" for item in failed)
+        text = plain(text)
+        rows.append([name, check["status"], f"{check.get('seconds', 0):.1f}",
+                     str(len(check.get("items", []))), text or "none"])
+    checks = list_table(["check", "status", "time (s)", "items", "failed items"], rows,
+                        widths=[12, 10, 10, 10, 58])
+    return summary, checks
+
+
+def read_values(folder):
+    """Values of every specification row, by row name, as (where, value) pairs."""
+    path = folder / "spec" / "values.csv"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; the run's spec check did not finish")
+    found = {}
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise DatasheetError(f"{path}: the columns row, where and value are missing")
+        for line_number, line in enumerate(reader, 2):
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}:{line_number}: {line['value']!r} is not a "
+                                     f"number") from None
+            found.setdefault(line["row"], []).append((line["where"], value))
+    return found
+
+
+def read_summary(folder):
+    """Rows of spec/table.md, by their first cell."""
+    path = folder / "spec" / "table.md"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; the run's spec check did not finish")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2 or not lines[0].startswith("|"):
+        raise DatasheetError(f"{path} holds no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    for wanted in ("Row", "Worst", "Where", "Status"):
+        if wanted not in header:
+            raise DatasheetError(f"{path}: the column {wanted} is missing")
+    rows = {}
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise DatasheetError(f"{path}: the line {line!r} has {len(cells)} cells")
+        rows[cells[0]] = dict(zip(header, cells))
+    return rows
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    if low is not None:
+        return f"at least {low:g}"
+    if high is not None:
+        return f"at most {high:g}"
+    return "none (stretch row)"
+
+
+def margin(row, value):
+    """Distance to the nearer limit; the least margin is the worst value."""
+    distances = [value - row["min"]] if row.get("min") is not None else []
+    distances += [row["max"] - value] if row.get("max") is not None else []
+    return min(distances) if distances else 0.0
+
+
+def spec_rows(kind, records, config):
+    """The specification rows whose cell is a record of this primitive."""
+    names = {record.name for record in records}
+    return [row for row in config.rows if config.cell(row.get("cell", "")) in names]
+
+
+def spec_table(kind, records, config, values, summary):
+    """Binding and stretch rows of a reference record, worst value per corner."""
+    chosen = spec_rows(kind, records, config)
+    if kind in BINDING and BINDING[kind] not in [row["name"] for row in chosen]:
+        raise DatasheetError(f"the limits hold no row {BINDING[kind]} for a {kind} record")
+    rows = []
+    for row in chosen:
+        name = row["name"]
+        points = values.get(name)
+        if not points:
+            raise DatasheetError(f"values.csv holds no value of the row {name}")
+        judged = row.get("min") is not None or row.get("max") is not None
+        line = [f"{name} ({row['figure']})", config.cell(row["cell"]),
+                row.get("unit", "none"), limit_text(row)]
+        held = row.get("corners", config.corners)
+        for corner in config.corners:
+            found = [(where, value) for place, value in points
+                     for where in [split_where(place)] if where[0] == corner]
+            if corner not in held:
+                line.append(f"not held ({', '.join(held)} only)")
+                continue
+            if not found:
+                raise DatasheetError(f"values.csv holds no value of the row {name} at "
+                                     f"{corner}")
+            if not judged and len(found) > 1:
+                raise DatasheetError(f"values.csv holds {len(found)} values of the stretch "
+                                     f"row {name} at {corner}, and no limit chooses one")
+            (_, where), value = min(found, key=lambda item: margin(row, item[1]))
+            line.append(number(value) + (f" ({where})" if where else ""))
+
+        # worst and status as the run's own table gives them
+        about = row.get("about", name)
+        if about not in summary:
+            raise DatasheetError(f"spec/table.md has no line for the row {name}")
+        stated = summary[about]
+        if judged:
+            try:
+                worst = float(stated["Worst"])
+            except ValueError:
+                raise DatasheetError(f"spec/table.md: the worst value of {name} is "
+                                     f"{stated['Worst']!r}") from None
+            if not any(abs(worst - value) <= 1e-4 * max(abs(value), 1e-12)
+                       for _, value in points):
+                raise DatasheetError(f"spec/table.md gives {name} a worst value of "
+                                     f"{worst:g}, which values.csv does not hold")
+            line.append(f"{stated['Worst']} ({condition(stated['Where'])})")
+        else:
+            line.append("not judged (stretch)")
+        line.append(stated["Status"])
+        rows.append(line)
+    if not rows:
+        return None
+    header = ["row (figure)", "record", "unit", "limit"] + config.corners + \
+        ["worst (where)", "status"]
+    return list_table(header, rows)
+
+
+# ----------------------------------------------------------------------------
+# Tables of the reference cap array
+# ----------------------------------------------------------------------------
+
+
+def extracted_table(folder, cell):
+    """Wiring capacitances of the extracted netlist, with the MIM units between the nets."""
+    path = folder / "netlists" / f"{cell}.spice"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; the run's pex check did not finish")
+    units = {}
+    rows = []
+    for line in path.read_text().splitlines():
+        found = INSTANCE.match(line)
+        if found:
+            pair = frozenset((found.group(1), found.group(2)))
+            units[pair] = units.get(pair, 0) + 1
+            continue
+        found = WIRING.match(line)
+        if found:
+            try:
+                farad = float(found.group(4))
+            except ValueError:
+                raise DatasheetError(f"{path}: {line!r} holds no capacitance") from None
+            rows.append((found.group(1), found.group(2), found.group(3), farad))
+        elif line.startswith("Cw"):
+            raise DatasheetError(f"{path}: the line {line!r} can't be read")
+    if not rows:
+        raise DatasheetError(f"{path} holds no Cw line")
+
+    def net(name):
+        return "substrate" if name == SUBSTRATE else name
+
+    table = []
+    for element, first, second, farad in rows:
+        count = units.get(frozenset((first, second)), 0)
+        table.append([element, net(first), net(second), f"{farad * 1e15:.2f}", str(count)])
+    return list_table(["element", "net", "net", "wiring (fF)", "cap_cmim units"], table)
+
+
+def bench_table(folder, config, cell):
+    """c1_ff, c2_ff and the ratio error of the cap bench at every corner."""
+    benches = [bench for bench in config.benches if config.cell(bench.get("cell", "")) == cell]
+    if len(benches) != 1:
+        raise DatasheetError(f"{CONFIG}: {len(benches)} benches drive {cell}, not one")
+    bench = benches[0]["name"]
+    wanted = ("c1_ff", "c2_ff", "ratio_error_pct")
+    rows = []
+    for corner in config.corners:
+        path = folder / "spec" / bench / corner / "run.log"
+        if not path.is_file():
+            raise DatasheetError(f"{path} is missing; the {bench} bench did not run at "
+                                 f"{corner}")
+        figures = {}
+        for line in path.read_text(errors="replace").splitlines():
+            found = FIGURE.match(line)
+            if found and found.group(1) in wanted:
+                try:
+                    figures[found.group(1)] = float(found.group(2))
+                except ValueError:
+                    raise DatasheetError(f"{path}: {line!r} holds no number") from None
+        missing = [name for name in wanted if name not in figures]
+        if missing:
+            raise DatasheetError(f"{path} prints no {', '.join(missing)}")
+        rows.append([corner] + [number(figures[name], 6) for name in wanted])
+    return list_table(["corner", "c1_ff (fF)", "c2_ff (fF)", "ratio_error_pct (%)"], rows)
+
+
+# ----------------------------------------------------------------------------
+# Pictures
+# ----------------------------------------------------------------------------
+
+
+def layer_colours():
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise DatasheetError(f"PDK_ROOT is not set; it must name the folder that holds "
+                             f"{tech.KIT}, whose layer colours the pictures take")
+    path = Path(root) / tech.KIT / LAYER_COLOURS
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; the pictures take the kit's layer colours")
+    return path
+
+
+def checked_gds(run, name):
+    """The GDS of a record, which must be the file that the run judged."""
+    key = f"build/gds/{name}.gds"
+    path = run.build / "gds" / f"{name}.gds"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; run make build")
+    judged = run.report["inputs"].get(key)
+    if judged is None:
+        raise DatasheetError(f"report.json lists no input {key}")
+    if hashlib.sha256(path.read_bytes()).hexdigest() != judged:
+        raise DatasheetError(f"{path} differs from the file that the run judged; run make "
+                             f"datasheet again")
+    return path
+
+
+def picture(path, colours, note):
+    """PNG of a GDS at every level of hierarchy, with a comment chunk."""
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(str(path), False)
+    view.load_layer_props(str(colours))
+    view.max_hier()
+    view.zoom_fit()
+    data = view.get_pixels_with_options(*PICTURE_SIZE).to_png_data()
+    if data[12:16] != b"IHDR":
+        raise DatasheetError(f"KLayout wrote no PNG header for {path}")
+
+    # a tEXt chunk right after IHDR, which ends at byte 33
+    text = b"Comment\0" + note.encode("latin-1", errors="replace")
+    chunk = struct.pack(">I", len(text)) + b"tEXt" + text + \
+        struct.pack(">I", zlib.crc32(b"tEXt" + text) & 0xFFFFFFFF)
+    return data[:33] + chunk + data[33:]
+
+
+def cell_size(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    box = layout.top_cell().dbbox()
+    return box.width(), box.height()
+
+
+def figure_text(kind, name, size):
+    return (f".. figure:: primitives/{kind}.png\n"
+            f"   :width: 100%\n"
+            f"   :alt: layout of {name}\n\n"
+            f"   Layout of {name} ({size[0]:.2f} um x {size[1]:.2f} um), drawn from "
+            f"build/gds/{name}.gds in the kit's layer colours.\n")
+
+
+# ----------------------------------------------------------------------------
+# Writing
+# ----------------------------------------------------------------------------
+
+
+def generate(build):
+    """Every generated file as name: bytes; nothing is written on an error."""
+    run = read_run(build)
+    config = read_config()
+    records = read_records()
+    check_records(records, run.report)
+    values = read_values(run.folder)
+    summary = read_summary(run.folder)
+
+    files = {}
+
+    def text(name, source, body):
+        head = f".. Generated by {GENERATOR} from {source}, {run.stamp()}.\n\n"
+        files[f"{name}.rst"] = (head + body).encode()
+
+    report = f"build/signoff/{RUN_NAME}/report.json"
+    summary_table, checks = run_table(run)
+    text("run", f"build/signoff/{RUN_NAME}.out and {report}", summary_table)
+    text("checks", report, checks)
+
+    colours = layer_colours()
+    for kind in KINDS:
+        chosen = records[kind]
+        text(f"{kind}_sweep", "designs/primitives/sweep.toml", sweep_table(kind, chosen))
+        sizes = {record.name: cell_size(checked_gds(run, record.name)) for record in chosen}
+        text(f"{kind}_area", f"{report} and build/gds/", area_table(chosen, run.report, sizes))
+        table = spec_table(kind, chosen, config, values, summary)
+        if kind in BINDING:
+            text(f"{kind}_spec", f"build/signoff/{RUN_NAME}/spec/values.csv and table.md",
+                 table)
+        name = config.cell(PICTURES[kind])
+        if name not in {record.name for record in chosen}:
+            raise DatasheetError(f"the picture's record {name} is not a {kind} record")
+        gds = checked_gds(run, name)
+        note = f"Generated by {GENERATOR} from build/gds/{name}.gds, {run.stamp()}."
+        files[f"{kind}.png"] = picture(gds, colours, note)
+        text(f"{kind}_figure", f"build/gds/{name}.gds", figure_text(kind, name, sizes[name]))
+
+    text("switch_sizing", "designs/primitives/sweep.toml and mekal/data/ron_w.toml",
+         sizing_table(records["switch"]))
+    caps = config.cell("$reference_caps")
+    text("cap_array_extracted", f"build/signoff/{RUN_NAME}/netlists/{caps}.spice",
+         extracted_table(run.folder, caps))
+    text("cap_array_bench", f"the run logs under build/signoff/{RUN_NAME}/spec/",
+         bench_table(run.folder, config, caps))
+    return run, files
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the tables and pictures of "
+                                                 "doc/primitives.rst")
+    parser.add_argument("--build", default=str(ROOT / "build"),
+                        help="folder of the views and the signoff run")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "primitives"),
+                        help="folder of the generated files")
+    arguments = parser.parse_args(argv)
+    try:
+        run, files = generate(Path(arguments.build))
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name, data in files.items():
+        (out / name).write_bytes(data)
+    print(f"datasheet: wrote {len(files)} files to {out} from {run.stamp()}; {run.verdict}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
