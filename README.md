@@ -67,6 +67,11 @@ closed guard ring must enclose every device. `mekal list --checks SWEEP` gives
 each record's flags, and `make check` runs them all. `make signoff` runs both
 own checks before `signoff`.
 
+`doc/primitives.rst` is the datasheet of the primitives. `make datasheet` runs
+`signoff run signoff/primitives.toml`, keeps its output, and writes the tables
+and pictures of `doc/primitives/` from that run with
+`doc/primitives/generate.py`.
+
 The switch generator sizes each switch from `mekal/data/ron_w.toml`, the
 drain current per um of width of a fully-on hv device at every process, at
 -40, 27 and 125 C and at 1.2 V and 3.3 V. `make switch-table` writes it again
