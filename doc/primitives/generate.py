@@ -26,6 +26,7 @@ import klayout.db as db                                    # noqa: E402
 import klayout.lay as lay                                  # noqa: E402
 
 from mekal import sweep, tech                              # noqa: E402
+from mekal.measure import spice                            # noqa: E402
 from mekal.primitives import GENERATORS                    # noqa: E402
 
 SWEEP     = ROOT / "designs" / "primitives" / "sweep.toml"
@@ -66,7 +67,6 @@ UNITS = {
 HIDDEN = ("name", "kit", "sizing")
 
 VERDICT   = re.compile(r"^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)\b")
-FIGURE    = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 WIRING    = re.compile(r"^(Cw\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 INSTANCE  = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+cap_cmim\b")
 SUBSTRATE = "untied_substrate"
@@ -573,17 +573,10 @@ def bench_table(folder, config, cell):
         if not path.is_file():
             raise DatasheetError(f"{path} is missing; the {bench} bench did not run at "
                                  f"{corner}")
-        figures = {}
-        for line in path.read_text(errors="replace").splitlines():
-            found = FIGURE.match(line)
-            if found and found.group(1) in wanted:
-                try:
-                    figures[found.group(1)] = float(found.group(2))
-                except ValueError:
-                    raise DatasheetError(f"{path}: {line!r} holds no number") from None
-        missing = [name for name in wanted if name not in figures]
-        if missing:
-            raise DatasheetError(f"{path} prints no {', '.join(missing)}")
+        try:
+            figures = spice.parse_figures(path.read_text(errors="replace"), wanted)
+        except spice.MeasureError as error:
+            raise DatasheetError(f"{path}: {error}") from None
         rows.append([corner] + [number(figures[name], 6) for name in wanted])
     return list_table(["corner", "c1_ff (fF)", "c2_ff (fF)", "ratio_error_pct (%)"], rows)
 
