@@ -17,7 +17,7 @@ CHECK = [sys.executable, "-m", "mekal.cli", "check", f"build/gds/{CELL}.gds", CE
 
 FAULTS = {
     "ring_side": (["--pair", "--ring"],
-                  f"check {CELL}: the guard ring's Activ at (-0.910, -1.230, 26.130, "
+                  f"check {CELL}: the guard ring's Activ at (-0.910, -1.230, 29.480, "
                   f"5.230) um has no hole, so the ring is open"),
     "finger_moved": (["--pair"],
                      f"check {CELL}: INP gate centroid lies 0.1725 um left of the pair's "

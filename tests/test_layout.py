@@ -108,7 +108,7 @@ def test_gate_count(mos_record, written_gds):
     cell = top(layout, mos_record)
     kind = kind_of(mos_record)
     if kind == "diff_pair":
-        expected = 2 * mos_record.fingers + 2 * mos_record.dummies * mos_record.rows
+        expected = 2 * mos_record.fingers + 2 * mos_record.dummies * len(mos_record.islands())
     elif kind == "current_mirror":
         per_side = mos_record.fingers + mos_record.cascode_fingers
         expected = per_side * (1 + mos_record.ratio) + 6

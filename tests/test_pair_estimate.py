@@ -22,6 +22,8 @@ CASES     = os.path.join(ROOT, "tests", "cases", "pair")
 ITAIL     = 20e-6
 RESISTOR  = 100.0
 DRAIN_RESISTOR = 1000.0
+ADDED_FF  = 2.0
+DRAIN_FIGURES = ("cdrain_p_ff", "cdrain_n_ff", "cdrain_mismatch_pct")
 
 
 def reference_name():
@@ -140,6 +142,30 @@ def test_source_resistor_sign_and_scale(side, device, sign, tmp_path):
     print(f"\nside {side}, {RESISTOR:g} ohm: vos_sim = {simulated:.1f} uV, "
           f"vos_hand = {hand:.1f} uV")
     assert 1 / 1.5 <= simulated / hand <= 1.5
+
+
+@pytest.mark.parametrize("node, sign", [("OUTP", 1), ("OUTN", -1)], ids=["outp", "outn"])
+def test_drain_capacitor_sign_and_size(node, sign, tmp_path):
+    schematic = diff_pair.netlist(reference_record())
+    base = spice.run_bench(bench_text(), schematic, tmp_path / "base", names=DRAIN_FIGURES)
+    assert base["cdrain_p_ff"] == pytest.approx(base["cdrain_n_ff"], rel=1e-6)
+
+    # a capacitor to ground inside the subcircuit, on one drain only
+    lines = schematic.rstrip("\n").splitlines()
+    lines.insert(len(lines) - 1, f"Cadded {node} 0 {ADDED_FF}f")
+    figures = spice.run_bench(bench_text(), "\n".join(lines) + "\n", tmp_path / "run",
+                              names=DRAIN_FIGURES)
+
+    own = "cdrain_p_ff" if node == "OUTP" else "cdrain_n_ff"
+    other = "cdrain_n_ff" if node == "OUTP" else "cdrain_p_ff"
+    mean = base[own] + ADDED_FF / 2
+    hand = sign * ADDED_FF / mean * 100
+    print(f"\n{ADDED_FF:g} fF on {node}: c = {figures[own]:.3f} fF against "
+          f"{base[own]:.3f} fF, mismatch_sim = {figures['cdrain_mismatch_pct']:.3f} %, "
+          f"mismatch_hand = {hand:.3f} %")
+    assert figures[own] - base[own] == pytest.approx(ADDED_FF, rel=0.01)
+    assert figures[other] == pytest.approx(base[other], rel=1e-6)
+    assert figures["cdrain_mismatch_pct"] == pytest.approx(hand, rel=0.01)
 
 
 # ----------------------------------------------------------------------------

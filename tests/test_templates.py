@@ -8,7 +8,7 @@ import pytest
 
 from mekal.netlist import number
 from mekal.primitives import GENERATORS
-from mekal.primitives.diff_pair import SIDES, strip_nets
+from mekal.primitives.diff_pair import SIDES, DiffPair, strip_nets
 from mekal.primitives.guard_ring import GuardRing
 
 from conftest import kind_of
@@ -103,7 +103,7 @@ def test_pair_ports(pair_record):
 
 def test_dummy_count(pair_record):
     dummies = devices(deck(pair_record), "XD")
-    assert len(dummies) == 2 * pair_record.dummies * pair_record.rows
+    assert len(dummies) == 2 * pair_record.dummies * len(pair_record.islands())
 
 
 def test_dummy_connections(pair_record):
@@ -119,7 +119,7 @@ def test_dummy_connections(pair_record):
 
 def test_dummy_nets_are_end_strips(pair_record):
     expected = []
-    for pattern in pair_record.row_patterns():
+    for _, pattern in pair_record.islands():
         strips = strip_nets(pattern)
         expected += [strips[0], strips[-1]] * pair_record.dummies
     drains = [fields[1] for fields in devices(deck(pair_record), "XD")]
@@ -164,5 +164,33 @@ def test_strip_nets(pattern):
 
 
 def test_strip_nets_of_sweep(pair_record):
-    for pattern in pair_record.row_patterns():
+    for _, pattern in pair_record.islands():
         check_strips("".join(pattern))
+
+
+# ----------------------------------------------------------------------------
+# Drain balance of the islands
+# ----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("rows", [1, 2])
+@pytest.mark.parametrize("fingers", [2, 4, 6, 8, 10, 12])
+def test_islands_balance_the_drains(fingers, rows):
+    record = DiffPair(name="balance", type="n", w=2.0, l=1.0, fingers=fingers, rows=rows)
+    ends = []
+    inner = []
+    for _, pattern in record.islands():
+        strips = strip_nets(pattern)
+        ends += [strips[0], strips[-1]]
+        inner += strips[1:-1]
+    for nets in (ends, inner, record.dummy_nets()):
+        assert nets.count("OUTP") == nets.count("OUTN"), (fingers, rows, nets)
+
+    # one finger a pitch, the islands of a row side by side
+    places = {"A": [], "B": []}
+    for index, (row, pattern) in enumerate(record.islands()):
+        offset = index * (fingers + 1) if rows == 1 else 0
+        for place, side in enumerate(pattern):
+            places[side].append(offset + place)
+    assert len(places["A"]) == len(places["B"]) == fingers
+    assert sum(places["A"]) == sum(places["B"])

@@ -93,6 +93,7 @@ class RowSpec:
     implants: bool = True   # draw thick oxide, pSD and NWell around the row
     tracks: list = field(default_factory=list)   # strip nets, bottom to top
     track_w: float = 0.0    # width of the tracks over the Activ, 0 for the least
+    low_pads: tuple = ()    # dummies, by gate index, whose pad sits under the row
 
 
 @dataclass
@@ -232,8 +233,14 @@ def draw_row(canvas, spec, x0, y0):
         bar_track[net] = canvas.box("Metal2", x1, yc - half, x2, yc + half, net=net,
                                     check=True)
         bars[net] = box
-    for gate, (x1, x2) in zip(spec.gates, fingers):
-        if gate == spec.top:
+    for index, (gate, (x1, x2)) in enumerate(zip(spec.gates, fingers)):
+        if gate is DUMMY and index in spec.low_pads:
+            canvas.box("GatPoly", x1, bottom_y[0], x2, y0 + w + end_cap, net=spec.off)
+            via.draw_cuts(canvas, "GatPoly", (x1 + x2) / 2, (bottom_y[0] + bottom_y[1]) / 2,
+                          1, 1)
+            pad = canvas.box("Metal1", x1, bottom_y[0], x2, bottom_y[1], net=spec.off)
+            dummy_pads.append(pad)
+        elif gate == spec.top:
             canvas.box("GatPoly", x1, y0 - end_cap, x2, top_y[0], net=gate)
         elif gate is not None and gate == spec.bottom:
             canvas.box("GatPoly", x1, bottom_y[1], x2, y0 + w + end_cap, net=gate)
@@ -250,7 +257,7 @@ def draw_row(canvas, spec, x0, y0):
                        else max(tech.rule("TGO.a"), tech.rule("TGO.c")))
     if spec.implants:
         outline = implants(canvas, spec.model, activ)
-    low = min(outline[1], (bottom_y[0] if spec.bottom else outline[1]))
+    low = min(outline[1], (bottom_y[0] if spec.bottom or spec.low_pads else outline[1]))
     high = max(outline[3], top_y[1])
     outline = (outline[0], low, outline[2], high)
     return Row(activ, fingers, strip_x, track_y, track_span, bars, bar_track,

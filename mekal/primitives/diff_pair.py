@@ -12,6 +12,7 @@ from mekal.primitives import guard_ring
 
 PORTS = ["INP", "INN", "OUTP", "OUTN", "TAIL", "B"]
 SIDES = {"A": ("INP", "OUTP"), "B": ("INN", "OUTN")}
+SWAP  = {"A": "B", "B": "A"}
 # routing choices, in um
 TRUNK_GAP  = 0.6        # ring edge to the first Metal3 trunk
 PIN_LENGTH = 0.5        # Metal2 stub that carries a port label
@@ -62,17 +63,22 @@ class DiffPair:
     def ports(self):
         return list(PORTS)
 
-    def row_patterns(self):
-        """Side of each gate, row by row from the top."""
+    def islands(self):
+        """Row and side of each gate of every Activ island, from the top row.
+
+        One row is two islands, the second the first with its sides swapped,
+        so each drain owns one island's end strips and their dummies.
+        """
         if self.rows == 1:
-            return [list("ABBA" * (self.fingers // 2))]
+            first = list(("ABBA" * self.fingers)[:self.fingers])
+            return [(0, first), (0, [SWAP[side] for side in first])]
         half = self.fingers // 2
-        return [list("A" * half + "B" * half), list("B" * half + "A" * half)]
+        return [(0, list("A" * half + "B" * half)), (1, list("B" * half + "A" * half))]
 
     def dummy_nets(self):
         """Drain and source net of each dummy, in the template's order."""
         nets = []
-        for pattern in self.row_patterns():
+        for _, pattern in self.islands():
             strips = strip_nets(pattern)
             nets += [strips[0]] * self.dummies + [strips[-1]] * self.dummies
         return nets
@@ -93,30 +99,40 @@ def strip_nets(pattern):
 # ----------------------------------------------------------------------------
 
 
+def island_gap():
+    """Activ space between the two islands of a one-row pair."""
+    overhang = max(0.0, mos.strip_metal() - mos.strip_width())
+    return tech.snap_up(max(tech.rule("Act.b"), tech.rule("M1.b") + overhang))
+
+
 def generate(record):
     """Draw the pair and return its canvas."""
     canvas = Canvas(record.name)
-    sd = mos.strip_width()
     gap = mos.bar_gap()
     height = mos.bar_height()
-    patterns = record.row_patterns()
+    pitch = tech.snap(record.w + 2 * gap + height)
     rows = []
 
-    # rows from the top; the second row's upper bar is the first row's lower bar
-    y = 0.0
-    pitch = tech.snap(record.w + 2 * gap + height)
-    for index, pattern in enumerate(patterns):
-        gates = [mos.DUMMY] * record.dummies
-        gates += [SIDES[side][0] for side in pattern]
-        gates += [mos.DUMMY] * record.dummies
+    # islands from the top; the second row's upper bar is the first row's lower bar
+    x = 0.0
+    for index, (row, pattern) in enumerate(record.islands()):
+        count = record.dummies
+        gates = [mos.DUMMY] * count + [SIDES[side][0] for side in pattern] + \
+                [mos.DUMMY] * count
         strips = strip_nets(pattern)
-        strips = [strips[0]] * record.dummies + strips + [strips[-1]] * record.dummies
-        top, bottom = ("INP", "INN") if index == 0 else ("INN", "INP")
+        strips = [strips[0]] * count + strips + [strips[-1]] * count
+        top, bottom = ("INP", "INN") if row == 0 else ("INN", "INP")
+
+        # the dummies between two islands tie down, past no gate bar
+        low = ()
+        if record.rows == 1:
+            low = range(len(gates) - count, len(gates)) if index == 0 else range(count)
         spec = mos.RowSpec(record.model, record.w, record.l, gates, strips, top=top,
                            bottom=bottom, tracks=["OUTN", "TAIL", "OUTP"], off="B",
-                           implants=False)
-        rows.append(mos.draw_row(canvas, spec, 0.0, y))
-        y = tech.snap(y - pitch)
+                           implants=False, low_pads=tuple(low))
+        rows.append(mos.draw_row(canvas, spec, x, tech.snap(-row * pitch)))
+        if record.rows == 1:
+            x = tech.snap(rows[-1].activ[2] + island_gap())
     mos.implants_over(canvas, record.model, rows)
 
     # ring or tie around the rows, with the dummy gates out to its sides
@@ -135,18 +151,18 @@ def route(canvas, record, rows, outer):
     east = tech.snap(outer[2] + reach)
 
     if record.rows == 1:
-        row = rows[0]
+        # the islands' tracks and bars lie at the same heights and are joined
         ends = {"INP": west, "OUTP": west, "TAIL": west, "INN": east, "OUTN": east}
         for net, end in ends.items():
+            row = rows[0]
             if net in row.bar_track:
-                box = row.bar_track[net]
-                yc = (box[1] + box[3]) / 2
-                span = (box[0], box[2])
+                yc = (row.bar_track[net][1] + row.bar_track[net][3]) / 2
             else:
                 yc = row.track_y[net]
-                span = row.track_span[net]
-            x1, x2 = (end, span[1]) if end < span[0] else (span[0], end)
-            canvas.box("Metal2", x1, yc - half, x2, yc + half, net=net, check=True)
+            # Every track runs from end to end, so each net's wiring mirrors
+            # itself where the sides' patterns are palindromes and matches the
+            # other side's where they are swapped.
+            canvas.box("Metal2", west, yc - half, east, yc + half, net=net, check=True)
             tip = (end, yc - half, end + PIN_LENGTH, yc + half) if end == west else \
                   (end - PIN_LENGTH, yc - half, end, yc + half)
             canvas.label(net, "Metal2", tip)
@@ -199,5 +215,6 @@ def route(canvas, record, rows, outer):
 
 
 def netlist(record):
-    pattern = "one ABBA row" if record.rows == 1 else "cross-coupled quad in two rows"
+    pattern = "one row of two islands, sides swapped in the second" if record.rows == 1 \
+        else "cross-coupled quad in two rows"
     return render("diff_pair", record, side_w=record.w * record.fingers, pattern=pattern)

@@ -276,10 +276,16 @@ def check_latchup(device_type, activs, ties):
 
 
 def tie_dummies(canvas, row, inner, net):
-    """Metal1 from each dummy gate pad out to the tie ring's nearer side."""
+    """Metal1 from each dummy gate pad out to the tie ring's nearer side.
+
+    A pad under the row goes straight down to the bottom side, which every
+    ring and three-sided tie has.
+    """
     middle = (row.activ[0] + row.activ[2]) / 2
     for pad in row.dummy_pads:
-        if pad[2] < middle:
+        if pad[3] <= row.activ[1]:
+            canvas.box("Metal1", pad[0], inner[1], pad[2], pad[3], net=net, check=True)
+        elif pad[2] < middle:
             canvas.box("Metal1", inner[0], pad[1], pad[2], pad[3], net=net, check=True)
         else:
             canvas.box("Metal1", pad[0], pad[1], inner[2], pad[3], net=net, check=True)
