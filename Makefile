@@ -62,6 +62,11 @@ signoff: build rings check
 switch-table: setup
 	$(BIN)/python benches/switch/characterise.py
 
+# ratio error of the reference mirror against its drain voltage at 50 nA
+.PHONY: mirror-vcas
+mirror-vcas: setup
+	$(BIN)/python benches/mirror/vcas_sweep.py
+
 # the datasheet prints the run's last line, so the whole output is kept
 .PHONY: datasheet
 datasheet: build
