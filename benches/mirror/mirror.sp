@@ -3,7 +3,7 @@ mirror bench: current ratio and output resistance of the reference mirror
 * compared with four times the input current. Two more operating points,
 * 0.1 V either side of half the supply, give the output resistance.
 
-* a rectifier bias level, which leaves a VCAS window of about 260 mV at ff_hot
+* 1 uA here, and the row mirror_ratio_low sets the rectifier's 50 nA
 .param iin   = 1u
 .param vstep = 0
 
@@ -12,12 +12,12 @@ Vsup  sup   0     {vdd}
 Iin   sup   feed  {iin}
 Vin   feed  in    0
 
-* VCAS comes from a copy of XC1 over a triode device, not a fixed source, because
-* the cascode's bias window moves by about 350 mV between ss_cold and ff_hot.
-* The copy puts the mirror's drains at the stack node, about 0.12 V above Vdsat.
+* VCAS comes from two stacked diodes at iin, six times as wide as XC1 and XM1,
+* so in weak inversion X1 sits (n + 1) UT ln(6) below IN, about 112 mV at tt.
+* A triode device in place of XBmir left X1 at 3.4 UT at 50 nA, unsaturated.
 Ibias sup   vcas  {iin}
-XBtop vcas  vcas  stack 0 sg13_hv_nmos w=4u l=1u ng=2 m=1
-XBbot stack vcas  0     0 sg13_hv_nmos w=1u l=6u ng=1 m=1
+XBcas vcas  vcas  gate  0 sg13_hv_nmos w=24u l=1u ng=12 m=1
+XBmir gate  gate  0     0 sg13_hv_nmos w=24u l=2u ng=12 m=1
 
 * output at half the supply
 Vout  out   0     {vdd/2 + vstep}
