@@ -345,14 +345,27 @@ The area of each record is listed in the table below.
 3.6 Results
 ^^^^^^^^^^^
 
-The reference record mirror_ref (1:4) is held to the binding row mirror_ratio.
-Its bench (``benches/mirror/mirror.sp``) feeds 1 uA into IN and holds OUT at half the supply.
-VCAS comes from a copy of the input cascode over a triode device, because the bias window of the cascode moves by about 350 mV between ss_cold and ff_hot.
+The reference record mirror_ref (1:4) is held to the binding rows mirror_ratio and mirror_ratio_low.
+Its bench (``benches/mirror/mirror.sp``) feeds a current into IN and holds OUT at half the supply.
+The row mirror_ratio holds it at 1 uA and 3.3 V, and mirror_ratio_low at 50 nA, the branch current of the rectifier, at 1.2 V and 3.3 V.
+VCAS comes from two diode-connected devices in series, fed by the input current and six times as wide as the input cascode and the input device.
+In weak inversion they hold X1 below IN by (n + 1) UT ln 6, about 112 mV at tt with a slope factor n of 1.4, so the bias follows the input at every current and corner.
 The figure is the output current against 4 times the input current, in percent.
 The stretch row mirror_rout gives the output resistance from two more operating points, 0.1 V above and below half the supply.
-Both rows are listed in the table below with the worst value at each corner.
+The rows are listed in the table below with the worst value at each corner.
 
 .. include:: primitives/current_mirror_spec.rst
+
+At 50 nA and 3.3 V the former bias branch gave ratio errors of 0.68 % at tt and 0.84 % at ff_hot.
+It placed a copy of the input cascode on a triode device, which in weak inversion holds X1 only UT ln 25 above ground.
+The sweep of ``make mirror-vcas`` (``benches/mirror/vcas_sweep.py``), run on the schematic netlist on commit 8c04bdb of 2026-12-20, showed the cause.
+That bias left X1 at 86.5 mV (3.4 UT) at tt and 102.4 mV (3.0 UT) at ff_hot, below the saturation of the mirror devices.
+The finite gain of the output cascode turned the 1.13 V between OUT and IN into 5.2 mV between X2 and X1 at tt, and each millivolt moved the ratio by 0.13 % at that drain voltage.
+With VCAS forced from a source so that X1 reached 6.9 UT at tt and 6.6 UT at ff_hot, X2 still sat 5.6 mV and 8.0 mV above X1, but the error fell to 0.088 % and 0.086 %.
+The error therefore grew from the low drain voltage of the mirror devices and not from a weak cascode, and leakage at 125 C can add no more than 0.086 %.
+The triode device was replaced by the stacked diodes on commit 0eb6537, whose spec run (``signoff run --only spec``) of 2026-12-20 gave mirror_ratio_low errors from -0.014 % to 0.113 % (ff_hot, 3.3 V).
+Because X2 follows IN, it sits at 0.54 V at ss_cold and 50 nA, and an output at 1.2 V keeps its high resistance only above about 0.6 V.
+At 1 uA and 1.2 V, which no row holds, ``signoff sim`` on the same commit gave -0.45 % at ss_cold, where the output cascode leaves saturation.
 
 3.7 Layout
 ^^^^^^^^^^
