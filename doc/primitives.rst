@@ -227,6 +227,9 @@ Their gates are on IN, their sources on VS, and their drains on the inner nets X
 With the pattern centroid the row is a palindrome with the input fingers toward the middle, and both devices share one centroid.
 This pattern needs an even count of input fingers.
 With the pattern interdigitated the fingers are spread in pairs along the row, with an odd input finger at the left end and an odd output finger at the right end.
+``make check`` reads the written GDS of each record and tells the two devices apart by the drain of each finger of the mirror row, because the input cascode joins X1 to IN and the output cascode joins X2 to OUT.
+With the pattern centroid the gate-area centroid of each device must lie on the axis of the mirror row within one grid step (5 nm).
+With the pattern interdigitated the order is not symmetric, so each centroid must lie within one grid step of its place in the order, which is the mean position of its fingers from the middle of the row times the gate pitch.
 
 The input cascode joins X1 to IN and has cas_fingers fingers, or as many as the input device when cas_fingers is 0.
 The output cascode joins X2 to OUT and has ratio times as many fingers.

@@ -10,8 +10,9 @@ from mekal import sweep
 from mekal.canvas import ShortError
 from mekal.netlist import write_text
 from mekal.primitives import GENERATORS
+from mekal.primitives.current_mirror import PATTERNS
 from mekal.tech import RuleError
-from mekal.verify.check import CHECKS, check_cell, checks_of
+from mekal.verify.check import CHECKS, check_cell, flags_of
 from mekal.verify.ring import RingCheckError, check_ring
 
 
@@ -54,13 +55,17 @@ def main(argv=None):
                          help="INP and INN gate centroids on the pair's axis")
     checker.add_argument("--caps", action="store_true",
                          help="every TOP group's unit centroid on the array's centre")
+    checker.add_argument("--mirror", nargs="?", const="centroid", choices=PATTERNS,
+                         metavar="PATTERN",
+                         help="input and output gate centroids where PATTERN (centroid, "
+                              "the default, or interdigitated) puts them")
     checker.add_argument("--ring", action="store_true",
                          help="a closed guard ring around every device")
     arguments = parser.parse_args(argv)
     if arguments.command == "check":
         wanted = [name for name in CHECKS if getattr(arguments, name)]
         if not wanted:
-            checker.error("name at least one check: --pair, --caps or --ring")
+            checker.error("name at least one check: --pair, --caps, --mirror or --ring")
 
     try:
         if arguments.command == "build":
@@ -74,7 +79,8 @@ def main(argv=None):
                 return 1
             print(f"ring-check {arguments.cell}: pass")
         elif arguments.command == "check":
-            failures, notes = check_cell(arguments.gds, arguments.cell, wanted)
+            failures, notes = check_cell(arguments.gds, arguments.cell, wanted,
+                                         arguments.mirror or "centroid")
             for failure in failures:
                 print(f"check {arguments.cell}: {failure}")
             if failures:
@@ -82,9 +88,9 @@ def main(argv=None):
             print(f"check {arguments.cell}: pass; {'; '.join(notes)}")
         elif arguments.checks:
             for kind, record in sweep.load(arguments.sweep):
-                names = checks_of(kind, record)
-                if arguments.kind in (None, kind) and names:
-                    print(record.name, " ".join(f"--{name}" for name in names))
+                flags = flags_of(kind, record)
+                if arguments.kind in (None, kind) and flags:
+                    print(record.name, " ".join(flags))
         else:
             for kind, record in sweep.load(arguments.sweep):
                 if arguments.kind in (None, kind):

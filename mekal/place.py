@@ -6,6 +6,7 @@
 # and every run of one side that has a source strip on both ends is even.
 
 import math
+from fractions import Fraction
 
 from mekal import tech
 
@@ -77,9 +78,9 @@ def interdigitated(count_a, count_b):
 
 
 def centre_of(pattern, side):
-    """Mean finger position of one side, in finger pitches from the row's middle."""
+    """Mean finger position of one side, in finger pitches from the row's middle, exactly."""
     places = [index for index, name in enumerate(pattern) if name == side]
-    return sum(places) / len(places) - (len(pattern) - 1) / 2
+    return Fraction(sum(places), len(places)) - Fraction(len(pattern) - 1, 2)
 
 
 # ----------------------------------------------------------------------------

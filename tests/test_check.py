@@ -267,7 +267,7 @@ GARBLED = {
     "no TOP2 label":   "check cell: 2 MIM units lie within (8.000, 0.000, 14.000, 2.000) um "
                        "in no labelled TOP group, and not tied to BOT",
     "TOP2 on no unit": "check cell: the TOP2 net reaches no MIM unit",
-    "no flag":         "name at least one check: --pair, --caps or --ring",
+    "no flag":         "name at least one check: --pair, --caps, --mirror or --ring",
 }
 
 
@@ -295,10 +295,13 @@ def test_listed_flags():
     for name, *flags in LISTED:
         record = BY_NAME[name]
         ring = ["--ring"] if getattr(record, "ring", False) else []
-        assert flags == expected.get(kind_of(record), []) + ring, name
+        own = expected.get(kind_of(record), [])
+        if kind_of(record) == "current_mirror":
+            own = ["--mirror", record.pattern]
+        assert flags == own + ring, name
     silent = {record.name for kind, record in RECORDS} - {name for name, *_ in LISTED}
-    assert all(kind_of(BY_NAME[name]) in ("current_mirror", "switch")
-               and not BY_NAME[name].ring for name in silent), silent
+    assert all(kind_of(BY_NAME[name]) == "switch" and not BY_NAME[name].ring
+               for name in silent), silent
 
 
 @pytest.mark.parametrize("line", LISTED, ids=[line[0] for line in LISTED])

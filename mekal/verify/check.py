@@ -1,10 +1,11 @@
 # ============================================================================
-# check.py : the pair, cap and ring checks of one written cell
+# check.py : the pair, cap, mirror and ring checks of one written cell
 # ============================================================================
 
 import os
 
 from mekal.verify.enclosure import check_enclosure
+from mekal.verify.mirror import check_mirror
 from mekal.verify.nets import CheckError
 from mekal.verify.ring import read_cell
 from mekal.verify.symmetry import check_caps, check_pair
@@ -13,16 +14,23 @@ from mekal.verify.symmetry import check_caps, check_pair
 GDS_HEADER = b"\x00\x06\x00\x02"
 
 CHECKS = {
-    "pair": check_pair,
-    "caps": check_caps,
-    "ring": check_enclosure,
+    "pair":   check_pair,
+    "caps":   check_caps,
+    "mirror": check_mirror,
+    "ring":   check_enclosure,
 }
 
 # flags of each generator's records; a record with ring = true adds --ring
 KIND_CHECKS = {
-    "diff_pair":  ["pair"],
-    "cap_array":  ["caps"],
-    "guard_ring": ["ring"],
+    "diff_pair":      ["pair"],
+    "cap_array":      ["caps"],
+    "current_mirror": ["mirror"],
+    "guard_ring":     ["ring"],
+}
+
+# record fields whose value follows a check's flag
+FLAG_VALUES = {
+    "mirror": "pattern",
 }
 
 
@@ -37,8 +45,11 @@ def read(gds_path, cell_name):
     return read_cell(gds_path, cell_name)
 
 
-def check_cell(gds_path, cell_name, wanted):
-    """Failures and measurements of the named checks of one cell."""
+def check_cell(gds_path, cell_name, wanted, pattern="centroid"):
+    """Failures and measurements of the named checks of one cell.
+
+    pattern is the mirror's finger order, which the GDS does not record.
+    """
     if not wanted:
         raise CheckError("no check asked for")
     layout, cell = read(gds_path, cell_name)
@@ -46,7 +57,8 @@ def check_cell(gds_path, cell_name, wanted):
     notes = []
     for name in CHECKS:
         if name in wanted:
-            found, measured = CHECKS[name](layout, cell)
+            options = {"pattern": pattern} if name == "mirror" else {}
+            found, measured = CHECKS[name](layout, cell, **options)
             failures += found
             notes += measured
     return failures, notes
@@ -58,3 +70,13 @@ def checks_of(kind, record):
     if getattr(record, "ring", False) is True and "ring" not in names:
         names.append("ring")
     return names
+
+
+def flags_of(kind, record):
+    """mekal check flags of a sweep record, e.g. --mirror interdigitated."""
+    flags = []
+    for name in checks_of(kind, record):
+        flags.append(f"--{name}")
+        if name in FLAG_VALUES:
+            flags.append(str(getattr(record, FLAG_VALUES[name])))
+    return flags

@@ -59,11 +59,14 @@ for every record of a sweep file, and writes nothing when any record breaks a
 rule. `mekal ring-check GDS CELL` checks that the outer guard ring of a cell is
 one closed net of contacted Activ under its implant or well, carrying one label.
 Whatever lies inside the ring's opening is the guarded device, which LVS judges.
-`mekal check GDS CELL --pair --caps --ring` reads the written GDS and checks
-what the flags name. With `--pair`, each side's gate-area centroid must lie on
-the pair's axis within one grid step (5 nm). With `--caps`, each group's unit
-centroid must lie on the array's centre within one grid step. With `--ring`, a
-closed guard ring must enclose every device. `mekal list --checks SWEEP` gives
+`mekal check GDS CELL --pair --caps --mirror [PATTERN] --ring` reads the
+written GDS and checks what the flags name. With `--pair`, each side's
+gate-area centroid must lie on the pair's axis within one grid step (5 nm).
+With `--caps`, each group's unit centroid must lie on the array's centre within
+one grid step. With `--mirror`, the input's and the output's gate centroids
+must lie where the finger order PATTERN (`centroid` by default, or
+`interdigitated`) puts them, within one grid step. With `--ring`, a closed
+guard ring must enclose every device. `mekal list --checks SWEEP` gives
 each record's flags, and `make check` runs them all. `make signoff` runs both
 own checks before `signoff`.
 
