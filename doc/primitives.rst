@@ -31,15 +31,17 @@ The gates of one device are strapped by a GatPoly bar at one end of its fingers,
 ThickGateOx covers each row by TGO.a and TGO.c.
 A PMOS row lies under pSD in NWell, which encloses its Activ by 0.62 um (NW.c1).
 
-Each row ends in a dummy finger on each side.
+Each row, or each island of Activ in a row, ends in a dummy finger on each side.
 The gate of a dummy is tied to the off level of the row, which is the bulk net.
 Both of its diffusions stay on the net of the end strip that it shares, so its source and drain are shorted and no signal net meets the bulk.
-The template writes each dummy with the same connections, and LVS drops it as a shorted device.
+The template writes each dummy with the same connections, and LVS compares it as a device like the others.
+On a copy of commit 261d2f8 (2026-12-20) in which the Metal1 from each dummy gate to the tie was left out, ``signoff run --only lvs`` failed every pair, mirror and switch record, each with gates of the layout missing from B.
 
 The bulk of each row is tied by contacted Activ around it.
 A substrate tie is p+ Activ under pSD, and an N-well tie is n+ Activ in NWell.
 The diff pair, the mirror and the switch draw a closed ring around their rows when ring is true, and a tie on three sides, open at the top, when ring is false.
 The tie keeps its Activ clear of the rows' thick oxide by TGO.b, and the dummy gates are joined to its nearer side in Metal1.
+A dummy between two islands of one row has its gate pad under the row and is joined straight down to the bottom side, which every ring and tie has.
 A record is refused by ``mekal build`` when any point of its devices' Activ lies more than 20 um from a tie (LU.a, LU.b).
 
 1.3 Ports and labels
@@ -82,21 +84,33 @@ Each area below is the CELL.area_um2 figure of that run, and the width and heigh
 
 The pair has two sides that share the source net TAIL.
 Side A has its gates on INP and its drains on OUTP, and side B has its gates on INN and its drains on OUTN.
-The fingers are placed so that the gate-area centroid of each side lies on the pair's axis.
-In one row (rows = 1) they follow the order ABBA, repeated once for each two fingers of a side.
+The fingers are placed so that the gate-area centroid of each side lies on the pair's axis, and so that both drains see the same diffusion and wiring.
+One row (rows = 1) is drawn as two islands of Activ side by side, each with its own dummies.
+The first island holds half the fingers of each side in the order ABBA, cut off after the count of fingers of one side.
+The second island holds the same order with A and B exchanged, so the two islands give each side the same sum of finger places.
+Each drain strip between two fingers of one side, each end strip and each dummy of one island therefore has its counterpart on the other drain.
 In the cross-coupled quad (rows = 2) the upper row holds half the fingers of A followed by half the fingers of B, and the lower row holds them in the order B then A.
 Both patterns need an even count of fingers per side.
+
+A single ABBA row, as drawn up to commit fa588bd, ends in a drain strip of side A at both ends, with the dummies' diffusion on the same net.
+Extracted at tt with the pair bench, pair_n_abba_ref then gave OUTP 23.0 fF and OUTN 15.1 fF (``signoff sim`` on commit 2ad26b5, 2026-12-20).
+With one common-centroid row and drains at both ends, the end runs of fingers are odd and the inner runs even, so a side that owns one end owns an odd count of fingers.
+An even count per side therefore gives both row ends to one side.
+End strips on TAIL need runs of two fingers throughout, which no common centroid of 2, 6 or 10 fingers per side allows in one row.
+Two islands avoid both limits at the cost of the dummies between them and one Activ space (Act.b), which widen pair_n_abba_ref by 3.35 um.
 ``make check`` reads the written GDS of each record and holds the centroid of each side on the axis within one grid step (5 nm).
 
 A strip between fingers of two sides is on TAIL, and a strip between fingers of one side is on that side's drain.
 Three Metal2 tracks run over each row, which are OUTN, TAIL and OUTP from the bottom.
 In one row the INP bar lies above the fingers and the INN bar below them.
+Each track and each bar's Metal2 runs over both islands from one end of the cell to the other.
+Where the halves are palindromes (2, 6 or 10 fingers per side) OUTP owns the outer ends of both islands and OUTN their inner ends, so only wiring of the full length on every net keeps the two drains alike.
 In the quad the INN bar lies between the rows and serves both, and each row has an INP bar on its outer side.
 The rows share one area of thick oxide, and for a PMOS pair one NWell, inside a ring or tie on B.
 An NMOS pair is tied by a substrate ring and a PMOS pair by an N-well ring.
 
 In one row the signal nets leave the ring on Metal2.
-INP, OUTP and TAIL leave to the west and INN and OUTN to the east, and each is labelled on a stub of 0.5 um at its end.
+INP, OUTP and TAIL are labelled on a stub of 0.5 um at the west end of their tracks, and INN and OUTN at the east end.
 In the quad, Metal3 trunks join the two rows.
 The trunks of INP and OUTP lie west of the ring, the trunk of OUTN east of it and the trunk of TAIL on the axis, and each trunk carries its label.
 INN leaves the shared bar to the east on Metal2.
@@ -131,11 +145,11 @@ The parameters of a diff_pair record are listed in the table below.
      - none
      - even and at least 2, so that each side has its centroid on the axis
    * - rows
-     - 1 for one ABBA row, 2 for the cross-coupled quad
+     - 1 for one row of two islands, 2 for the cross-coupled quad
      - none
      - 1 or 2 (default 1)
    * - dummies
-     - dummy fingers at each end of each row
+     - dummy fingers at each end of each island
      - none
      - at least 1 (default 1)
    * - ring
@@ -201,8 +215,11 @@ The area of each record is listed in the table below.
 The reference record pair_n_abba_ref is held to the binding row pair_offset.
 Its bench (``benches/pair/pair.sp``) holds both drains at the supply, sinks 20 uA from TAIL and sweeps the input difference about a common mode of half the supply.
 The offset is the input difference at which both drain currents are equal.
-The stretch row pair_sigma gives the sigma of the same figure over 40 mismatch samples at tt.
-Both rows are listed in the table below with the worst value at each corner.
+At the same bias each drain is then driven alone by 1 V of AC at 1 MHz while the other nodes are held, and the capacitance that it sees is the imaginary part of its current over 2 pi f.
+The binding row pair_drain_balance holds the difference of the two capacitances over their mean within 5 %.
+Its sense was checked once on the schematic, where 2 fF added to OUTP reads +9.613 % and 2 fF on OUTN reads -9.613 %, as 2 fF over the mean gives (``tests/test_pair_estimate.py``).
+The stretch row pair_sigma gives the sigma of the same offset over 40 mismatch samples at tt.
+The rows are listed in the table below with the worst value at each corner.
 
 .. include:: primitives/diff_pair_spec.rst
 

@@ -78,7 +78,8 @@ and pictures of `doc/primitives/` from that run with
 The switch generator sizes each switch from `mekal/data/ron_w.toml`, the
 drain current per um of width of a fully-on hv device at every process, at
 -40, 27 and 125 C and at 1.2 V and 3.3 V. `make switch-table` writes it again
-with ngspice (34 s for its 300 runs on 8 cores, at commit e8667a3); CI reads the committed table and a test compares it
+with ngspice, one run after another on one core (28.9 s for its 300 runs at commit
+261d2f8, which wrote the table unchanged); CI reads the committed table and a test compares it
 with a fresh run at one point.
 Each guard_ring record of the sweep encloses one MOS row, and the ring ties the
 row's bulk or, where the ring is of the other kind, surrounds the row's own tie
