@@ -10,12 +10,13 @@ Each finding is given with the case that fails, its severity, the change made to
 Where that test belongs to a part that is not built yet, the status names the row of ``signoff/pending`` that stands for the part, and the finding stays open until that row leaves the list.
 Section 3 holds three further cases from a second reading of the plan, each with the rule adopted for the design.
 Section 4 holds the review of one change to the plan, the switch's path current at each supply, made while the switch was built.
+Section 5 holds the review of release 0.1 as a circuit designer would read it, findings P1 to P6.
 
-Release 0.1 is built up to the router, the cascoded current mirror and the path-sized switch.
-The cap array, the symmetry check and the datasheet of the primitives are not built yet.
+Release 0.1 is built, with its five primitives, the router, the own symmetry and enclosure checks (``mekal check``) and the datasheet of the primitives.
 None of the fixes below eases a limit of the specification.
 The figures in sections 2 and 3 are those given by the review of the plan and by the second reading of it, except where a run of this project is named.
 The figures in section 4 come from the review of the change and from the runs that it names.
+The failing cases of section 5 are those that the review of release 0.1 reports, and its fixes and figures come from the runs that it names.
 
 2 Findings of the review of the plan
 ------------------------------------
@@ -123,10 +124,11 @@ A switch row joins VP or VRECT to its bulk in the same way, and each such record
 
 A dummy's gate is tied to the row's off level (VSS for NMOS, the well supply for PMOS).
 Both of its diffusions stay on the net of the end strip that it shares, so its source and drain are shorted and no signal net meets the bulk.
-The template writes each dummy with the same connections, and LVS drops it as a shorted device.
+The template writes each dummy with the same connections, and LVS compares it as a device like the others.
+On a copy of commit 261d2f8 (2026-12-20) with the Metal1 from each dummy gate to the tie left out, ``signoff run --only lvs`` failed every pair, mirror and switch record.
 
 For the diff pair the fix is covered by LVS in ``signoff run signoff/primitives.toml`` on each diff_pair record of the sweep.
-These records include the fewest fingers of each pattern (2 per side in one ABBA row, 1 per side and row in the quad) and 8 per side.
+These records include the fewest fingers of each pattern (2 per side in one row, 1 per side and row in the quad) and 8 per side.
 The dummy lines that the template writes are covered by the pytest test ``tests/test_templates.py``.
 The mirror and the switch are covered in the same way, by LVS of each record and by the template tests in ``tests/test_mirror.py`` and ``tests/test_switch.py``.
 The switch records include one finger (switch_ref, switch_n_min, switch_p_flat) and odd counts of 7 (switch_n_long) and 17 (switch_p_wide).
@@ -375,3 +377,115 @@ The current at each supply was kept because it is the current that the switch ca
 
 The widths of this section come from the switch generator and the table ``mekal/data/ron_w.toml`` as written by ``make switch-table`` at commit e8667a3 (2026-12-20).
 The figures of the first paragraph come from the first table, measured with the bulk tied to the source, which was not kept.
+
+5 Review of release 0.1
+-----------------------
+
+Release 0.1 was read by a reviewer who had no part in it, with short runs on a copy of main at commit fa588bd.
+150 random legal records (30 of each generator, seed 20261221) were also built and run through the DRC and LVS of ``signoff`` and through ``mekal check``.
+Four binding rows were added to the locked limits of the primitives (pair_drain_balance, mirror_ratio_low, switch_drop_bounds and cap_ratio_unequal), and no limit was eased.
+The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 22 16
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - P1
+     - The one-row pair is matched at its gates but not at its drains. Side A owns both row ends, so OUTP carries both end strips and the dummies' diffusion.
+     - medium
+     - One row is drawn as two islands, the second with its sides exchanged, and every Metal2 track runs the length of the cell.
+     - Row pair_drain_balance (within 5 %), and ``tests/test_pair_estimate.py::test_drain_capacitor_sign_and_size`` for the figure's sense.
+     - fixed, row met
+   * - P2
+     - The mirror is held at 1 uA, 20 times the comparator's branch current, and misses its ratio at 50 nA and 3.3 V.
+     - medium
+     - The bench's cascode bias is two stacked diodes fed by the input current, in place of a copy of the cascode over a triode device.
+     - Row mirror_ratio_low at 50 nA, 1.2 V and 3.3 V, ``make mirror-vcas`` for the cause, and ``tests/test_mirror_bench.py::test_bias_headroom_of_input_cascode_at_50n``.
+     - fixed, row met
+   * - P3
+     - The switch's width is bounded at ff, -40 C and ss, 125 C, which no corner ran.
+     - low
+     - None needed in the design. The bounding points are now held by a row.
+     - Row switch_drop_bounds, at -40 C and 125 C for each process of the corners and both supplies.
+     - met
+   * - P4
+     - A 1:8 cap array reads 1:3.86, because every group's Metal4 track spans the whole array under the BOT sheet.
+     - high for any use of a ratio
+     - Wiring to BOT that scales with each group's unit count, or tracks shielded from BOT.
+     - Row cap_ratio_unequal on the 1:8 reference array.
+     - open (pending row ``primitives:spec:cap_ratio_unequal``)
+   * - P5
+     - Of 150 random legal records, 12 break the kit's DRC deck (M2.c1, TV1.b) and 5 switch records stop the drawing with a Metal2 short.
+     - high
+     - Mend the generators so that each record is drawn clean or refused with its parameter named.
+     - The 17 records kept as cases, each drawn clean or refused, or listed as a miss.
+     - open (the next repair of the generators)
+   * - P6
+     - The mirror's centroid is stated and not checked, a test repeats a row that ``signoff`` judges, and the documents call built parts unbuilt.
+     - low
+     - ``mekal check --mirror`` with a planted moved finger, the test's limit assertion dropped, and the documents corrected.
+     - ``tests/test_check_mirror.py``, ``tests/test_faults_mirror.py`` and the fault ``mirror_finger_moved`` of ``signoff/primitives.toml``.
+     - fixed
+
+The figures of the fixes below come from ``signoff run signoff/primitives.toml`` on the merged sources of this review's changes (2026-12-20), which ended in SIGNOFF OPEN with cap_ratio_unequal as its only open primitives row.
+
+5.1 P1 Drain balance of the one-row pair
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+In one ABBA row of shared diffusion the end runs of fingers are odd and the inner runs even.
+A side that owns one row end therefore owns an odd count of fingers, so with an even count per side one side owns both ends.
+In pair_n_abba_ref OUTP carried both end strips and the diffusion of both dummies.
+Extracted at tt, with each drain driven alone at the bench's bias, OUTP saw 23.0 fF and OUTN 15.1 fF, a difference of 41 % of their mean (``signoff sim`` on commit 2ad26b5).
+The centroid check passed, and the DC offset bench can't see the difference.
+
+A row with TAIL at both ends needs runs of two fingers throughout, which no common centroid of 2, 6 or 10 fingers per side allows.
+The row is therefore drawn as two islands of Activ side by side, each with its own dummies.
+The first island takes the order ABBA cut off after the count of fingers of one side, and the second takes the same order with A and B exchanged.
+The sides then have equal sums of finger places, and each strip, end strip and dummy of one drain has its counterpart on the other.
+Where the count per side is 2, 6 or 10 the halves are palindromes, OUTP owns the outer ends of both islands and OUTN the inner ends, so each Metal2 track and bar runs the whole length of the cell.
+With tracks that stopped at their own strips the reference read 1.8 % at tt, from TAIL running beside OUTP alone to the west pin.
+With TAIL taken to both ends it read 0.006 %, but pair_n_abba_min still read 12 %, because its OUTP track spanned both outer ends and its OUTN track only the middle.
+pair_n_abba_ref grows by 3.35 um in width, from 190.64 um2 to 212.49 um2.
+
+After the fix the extracted reference pair gives 24.31 fF on both drains at tt, and pair_drain_balance reads at most 0.00035 % (ff_hot).
+In scratch runs of the same bench on other NMOS records (``signoff sim`` on commit 261d2f8, tt, not kept), pair_n_abba_min read 2.5 %, pair_n_abba_long 0.82 % and the quad pair_n_quad_min -3.5 %.
+Only the reference record is held to the row, and the cause of those smaller differences was not traced.
+The sense of the figure was checked on the schematic, where 2 fF added to OUTP reads +9.613 % and 2 fF on OUTN -9.613 %, as 2 fF over the mean gives.
+pair_offset and the centroid check still pass, and the planted moved finger (``tests/faults/finger_moved.patch``, now moving a finger of the first island) still prints 0.1725 um.
+
+5.2 P2 Mirror ratio at the rectifier's branch current
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The review's run at 50 nA gave 0.053 %, -0.023 % and 0.201 % at 1.2 V, but 0.676 % (tt), 0.512 % (ss_cold) and 0.836 % (ff_hot) at 3.3 V.
+The bench's VCAS came from a copy of the input cascode over a triode device, which in weak inversion holds the mirror devices' drains only about UT ln 25 above their sources.
+The sweep of ``make mirror-vcas`` on the schematic (commit 8c04bdb) showed X1 at 86.5 mV (tt) and 102.4 mV (ff_hot), so the mirror devices were not saturated.
+The output cascode's finite gain turned the 1.13 V between OUT and IN into about 5 mV between X2 and X1, and each millivolt moved the ratio by about 0.13 %.
+With VCAS forced so that X1 reached about 7 UT, the error fell to 0.088 % (tt) and 0.086 % (ff_hot) with almost the same X2 - X1, so neither the cascode's gain nor leakage at 125 C set it.
+
+VCAS now comes from two stacked diodes fed by the input current, each six times as wide as the input cascode and the input device.
+In weak inversion they hold X1 about 112 mV below IN at tt, whatever the current.
+mirror_ratio_low reads -0.014 % to 0.113 % (ff_hot, 3.3 V), and mirror_ratio at 1 uA at most 0.107 % (ff_hot).
+At 1 uA and 1.2 V, which no row holds, the output at half the supply leaves the output cascode's saturation at ss_cold (-0.45 %), as doc/primitives.rst section 3.6 states.
+
+5.3 P3 Bounding points of the switch
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The switch generator takes the least width from ss at 125 C and the most from ff at -40 C, and no corner of the limits pairs those.
+The row switch_drop_bounds now holds the window at -40 C and 125 C for each process of the corners and both supplies.
+It reads 75.69 mV (ff, -40 C, 3.3 V) to 167.10 mV (ss, 125 C, 3.3 V), inside the window of 50 mV to 250 mV.
+The datasheet lists every value of it by corner, temperature and supply.
+
+5.4 P6 Checks and documents
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``mekal check --mirror`` finds the input and output devices of the mirror row by the drain of each finger, because the input cascode joins X1 to IN and the output cascode joins X2 to OUT.
+With the pattern centroid each device's gate-area centroid must lie on the row's axis within 5 nm, and with the pattern interdigitated it must lie within 5 nm of its place in the order.
+The planted fault ``tests/faults/mirror_finger_moved.patch`` moves the first finger of every mirror row one gate pitch out, and the check prints 0.2975 um for mirror_ref, as (2.0 um + 0.38 um) over 8 output fingers gives.
+``tests/test_mirror_bench.py`` no longer asserts the limit of mirror_ratio and keeps the comparison of the bench's scale with a hand figure.
+

@@ -509,9 +509,14 @@ The reference record switch_ref is held to the binding row switch_drop at suppli
 Its bench (``benches/switch/switch.sp``) holds B and BULK at the supply and G at 0 V, as in the rectifier, and forces the path current into A.
 That current is the peak current of one piezo element, 27.64 uA for each volt of the supply.
 The figure is the voltage from A to B in mV.
-The row is listed in the table below with the worst value at each corner, and the supply at which it occurs.
+The binding row switch_drop_bounds holds the same window at -40 C and 125 C for each process of the corners, because the generator takes the width's bounds from ff at -40 C and ss at 125 C, which no corner pairs.
+Both rows are listed in the table below with the worst value at each corner, and the supply and temperature at which it occurs.
 
 .. include:: primitives/switch_spec.rst
+
+Every value of both rows, at each corner, temperature and supply, is listed in the table below.
+
+.. include:: primitives/switch_points.rst
 
 4.7 Layout
 ^^^^^^^^^^

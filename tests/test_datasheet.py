@@ -95,3 +95,88 @@ def test_one_row_per_record(kind, build):
     sizes = {record.name: (1.0, 1.0) for record in records}
     assert rows_of(generate.sweep_table(kind, records)) == len(records)
     assert rows_of(generate.area_table(records, report, sizes)) == len(records)
+
+
+# ----------------------------------------------------------------------------
+# Switch points
+# ----------------------------------------------------------------------------
+
+CONFIG = generate.Config({}, ["tt", "ss_cold"], {"tt": 27, "ss_cold": -40}, [], [])
+POINTS = {
+    "switch_drop":        [("tt vdd=1.2", 105.0), ("tt vdd=3.3", 106.0),
+                           ("ss_cold vdd=3.3", 130.0), ("ss_cold vdd=1.2", 117.0)],
+    "switch_drop_bounds": [("tt temp=125 vdd=3.3", 125.0), ("tt temp=125 vdd=1.2", 116.0),
+                           ("tt temp=-40 vdd=1.2", 99.0), ("tt temp=-40 vdd=3.3", 95.0)],
+}
+
+
+def cells(table):
+    found = []
+    for line in table.splitlines():
+        text = line.strip()
+        for marker in ("* - ", "- "):
+            if text.startswith(marker):
+                found.append(text[len(marker):].strip())
+                break
+    return found
+
+
+def test_points_by_corner_temperature_and_supply():
+    table = generate.points_table(generate.SWITCH_POINTS, CONFIG, POINTS)
+    assert rows_of(table) == 4
+    found = cells(table)
+    header, body = found[:5], found[5:]
+    assert header == ["row", "corner", "temperature (C)", "1.2 V", "3.3 V"]
+
+    # each supply's value in its own column, whichever order the run wrote them in
+    rows = [body[index:index + 5] for index in range(0, len(body), 5)]
+    assert ["switch_drop", "ss_cold", "-40", "117", "130"] in rows
+    assert ["switch_drop", "tt", "27", "105", "106"] in rows
+    assert ["switch_drop_bounds", "tt", "-40", "99", "95"] in rows
+    assert ["switch_drop_bounds", "tt", "125", "116", "125"] in rows
+
+
+@pytest.mark.parametrize("points, says", [
+    ({"switch_drop": POINTS["switch_drop"][:3]}, "no value of the row switch_drop at ss_cold"),
+    ({"switch_drop": POINTS["switch_drop"] + [("tt vdd=1.2", 1.0)]}, "twice"),
+    ({"switch_drop": [("ff_hot vdd=1.2", 1.0)]}, "corner 'ff_hot'"),
+    ({"switch_drop": [("tt vdd=one", 1.0)]}, "not a number"),
+    ({"switch_drop": [("tt iin=50n vdd=1.2", 1.0)]}, "is not temp= or vdd="),
+    ({"switch_drop": [("tt temp=27", 1.0)]}, "names no supply"),
+    ({}, "no value of the row switch_drop"),
+], ids=["missing_supply", "twice", "unknown_corner", "garbled_number", "unknown_setting",
+        "no_supply", "no_row"])
+def test_points_refused(points, says):
+    with pytest.raises(generate.DatasheetError) as caught:
+        generate.points_table(["switch_drop"], CONFIG, points)
+    assert says in str(caught.value)
+
+
+# ----------------------------------------------------------------------------
+# A row with no value
+# ----------------------------------------------------------------------------
+
+ROW = {"name": "cap_ratio_unequal", "figure": "caps_unequal.ratio_error_pct", "unit": "%",
+       "about": "ratio of the 1:8 array", "cell": "caps_1_8", "min": -0.5, "max": 0.5}
+
+
+def summary_of(status):
+    return {ROW["about"]: {"Row": ROW["about"], "Worst": "", "Where": "", "Status": status}}
+
+
+def test_unmeasured_row_stands_empty():
+    records = [record for kind, record in RECORDS if record.name == "caps_1_8"]
+    config = generate.Config({}, ["tt", "ss_cold"], {}, [ROW], [])
+    table = generate.spec_table("caps_other", records, config, {},
+                                summary_of("not measured"))
+    assert cells(table)[-5:] == ["-0.5 to 0.5", "no value", "no value", "none",
+                                 "not measured"]
+
+
+@pytest.mark.parametrize("status", ["met", "missed"])
+def test_row_without_values_refused_unless_unmeasured(status):
+    records = [record for kind, record in RECORDS if record.name == "caps_1_8"]
+    config = generate.Config({}, ["tt", "ss_cold"], {}, [ROW], [])
+    with pytest.raises(generate.DatasheetError) as caught:
+        generate.spec_table("caps_other", records, config, {}, summary_of(status))
+    assert "no value of the row cap_ratio_unequal" in str(caught.value)

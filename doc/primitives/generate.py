@@ -56,6 +56,9 @@ BINDING = {
     "cap_array":      "cap_ratio",
 }
 
+# rows of the switch printed at each corner, temperature and supply
+SWITCH_POINTS = ("switch_drop", "switch_drop_bounds")
+
 # checks whose figures and files the datasheet reads
 READ_CHECKS = ("drc", "lvs", "pex", "spec")
 
@@ -188,6 +191,7 @@ def read_run(build):
 class Config:
     vars: dict
     corners: list           # corner names, in the limits' order
+    temps: dict             # corner name: its temperature in C
     rows: list              # [[spec]] tables
     benches: list           # [[bench]] tables
 
@@ -214,7 +218,8 @@ def read_config(path=CONFIG):
     corners = [corner["name"] for corner in limits.get("corner", [])]
     if not corners:
         raise DatasheetError(f"{path}: its limits name no corner")
-    return Config(data.get("vars", {}), corners, limits.get("spec", []),
+    temps = {corner["name"]: corner.get("temp") for corner in limits["corner"]}
+    return Config(data.get("vars", {}), corners, temps, limits.get("spec", []),
                   data.get("bench", []))
 
 
@@ -281,6 +286,7 @@ def parameter(value):
 def condition(text):
     """Where a value was taken, as 'vdd=1.2' becomes 'at 1.2 V'."""
     text = re.sub(r"\bvdd=(\S+)", r"at \1 V", text.strip())
+    text = re.sub(r"\btemp=(\S+)", r"\1 C", text)
     return text
 
 
@@ -472,11 +478,16 @@ def spec_table(kind, records, config, values, summary):
     for row in chosen:
         name = row["name"]
         points = values.get(name)
-        if not points:
-            raise DatasheetError(f"values.csv holds no value of the row {name}")
-        judged = row.get("min") is not None or row.get("max") is not None
         line = [f"{name} ({row['figure']})", config.cell(row["cell"]),
                 row.get("unit", "none"), limit_text(row)]
+        if not points:
+            # only a row that the run's own table calls unmeasured may stand empty
+            stated = summary.get(row.get("about", name))
+            if stated is None or stated["Status"] != "not measured":
+                raise DatasheetError(f"values.csv holds no value of the row {name}")
+            rows.append(line + ["no value"] * len(config.corners) + ["none", "not measured"])
+            continue
+        judged = row.get("min") is not None or row.get("max") is not None
         held = row.get("corners", config.corners)
         for corner in config.corners:
             found = [(where, value) for place, value in points
@@ -517,6 +528,56 @@ def spec_table(kind, records, config, values, summary):
         return None
     header = ["row (figure)", "record", "unit", "limit"] + config.corners + \
         ["worst (where)", "status"]
+    return list_table(header, rows)
+
+
+def place_of(config, where):
+    """Corner, temperature and supply of a values.csv place such as 'tt temp=-40 vdd=1.2'."""
+    corner, *settings = where.split()
+    if corner not in config.corners:
+        raise DatasheetError(f"values.csv names the corner {corner!r}, which the limits "
+                             f"don't hold")
+    found = {}
+    for setting in settings:
+        key, equals, value = setting.partition("=")
+        if not equals or key not in ("temp", "vdd"):
+            raise DatasheetError(f"values.csv place {where!r}: {setting!r} is not temp= or "
+                                 f"vdd=")
+        try:
+            found[key] = float(value)
+        except ValueError:
+            raise DatasheetError(f"values.csv place {where!r}: {value!r} is not a "
+                                 f"number") from None
+    if "vdd" not in found:
+        raise DatasheetError(f"values.csv place {where!r} names no supply")
+    return corner, found.get("temp", config.temps[corner]), found["vdd"]
+
+
+def points_table(names, config, values):
+    """Every value of some rows, one line a corner and temperature, one column a supply."""
+    lines = {}
+    supplies = set()
+    for name in names:
+        points = values.get(name)
+        if not points:
+            raise DatasheetError(f"values.csv holds no value of the row {name}")
+        for where, value in points:
+            corner, temp, vdd = place_of(config, where)
+            key = (name, config.corners.index(corner), temp)
+            if vdd in lines.setdefault(key, {}):
+                raise DatasheetError(f"values.csv holds the row {name} twice at {where!r}")
+            lines[key][vdd] = value
+            supplies.add(vdd)
+    supplies = sorted(supplies)
+    rows = []
+    for (name, index, temp), by_supply in sorted(lines.items()):
+        missing = [f"{vdd:g} V" for vdd in supplies if vdd not in by_supply]
+        if missing:
+            raise DatasheetError(f"values.csv holds no value of the row {name} at "
+                                 f"{config.corners[index]}, {temp:g} C and {', '.join(missing)}")
+        rows.append([name, config.corners[index], f"{temp:g}"] +
+                    [number(by_supply[vdd]) for vdd in supplies])
+    header = ["row", "corner", "temperature (C)"] + [f"{vdd:g} V" for vdd in supplies]
     return list_table(header, rows)
 
 
@@ -692,6 +753,8 @@ def generate(build):
 
     text("switch_sizing", "designs/primitives/sweep.toml and mekal/data/ron_w.toml",
          sizing_table(records["switch"]))
+    text("switch_points", f"build/signoff/{RUN_NAME}/spec/values.csv",
+         points_table(SWITCH_POINTS, config, values))
     caps = config.cell("$reference_caps")
     text("cap_array_extracted", f"build/signoff/{RUN_NAME}/netlists/{caps}.spice",
          extracted_table(run.folder, caps))

@@ -81,6 +81,9 @@ drain current per um of width of a fully-on hv device at every process, at
 with ngspice, one run after another on one core (28.9 s for its 300 runs at commit
 261d2f8, which wrote the table unchanged); CI reads the committed table and a test compares it
 with a fresh run at one point.
+`make mirror-vcas` runs the reference mirror at 50 nA with VCAS forced over a
+range and prints the ratio error against the mirror devices' drain voltage,
+the run that found what set the error at 3.3 V; CI does not run it.
 Each guard_ring record of the sweep encloses one MOS row, and the ring ties the
 row's bulk or, where the ring is of the other kind, surrounds the row's own tie
 ring.
