@@ -433,7 +433,7 @@ The findings are listed in the table below.
      - ``tests/test_check_mirror.py``, ``tests/test_faults_mirror.py`` and the fault ``mirror_finger_moved`` of ``signoff/primitives.toml``.
      - fixed
 
-The figures of the fixes below come from ``signoff run signoff/primitives.toml`` on the merged sources of this review's changes (2026-12-20), which ended in SIGNOFF OPEN with cap_ratio_unequal as its only open primitives row.
+The figures of the fixes below come from the datasheet's run of ``signoff run signoff/primitives.toml`` (2026-12-20 21:04 UTC, commit a7d2672), which ended in SIGNOFF OPEN with cap_ratio_unequal as its only open primitives row, except where another run is named.
 
 5.1 P1 Drain balance of the one-row pair
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^

@@ -161,7 +161,7 @@ def read_run(build):
     report = read_json(folder / "report.json")
     for name in READ_CHECKS:
         status = report["checks"].get(name, {}).get("status")
-        if status not in ("pass", "fail"):
+        if status not in ("pass", "fail", "open"):
             raise DatasheetError(f"{folder / 'report.json'}: the check {name} did not run "
                                  f"(status {status})")
     if report["verdict"] != word:
