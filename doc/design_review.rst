@@ -457,6 +457,8 @@ After the fix the extracted reference pair gives 24.31 fF on both drains at tt, 
 In scratch runs of the same bench on other NMOS records (``signoff sim`` on commit 261d2f8, tt, not kept), pair_n_abba_min read 2.5 %, pair_n_abba_long 0.82 % and the quad pair_n_quad_min -3.5 %.
 Only the reference record is held to the row, and the cause of those smaller differences was not traced.
 The sense of the figure was checked on the schematic, where 2 fF added to OUTP reads +9.613 % and 2 fF on OUTN -9.613 %, as 2 fF over the mean gives.
+The 40-sample stretch figure pair_sigma moved from 1530 uV to 2022 uV with the new placement.
+With 300 samples at tt (``signoff sim ... --samples 300`` on commits 2ad26b5 and a7d2672) it reads 1696 uV before and 1798 uV after, which lies within the scatter of such an estimate (about 4 % for 300 samples and 11 % for 40), so the 40-sample change is mostly sampling.
 pair_offset and the centroid check still pass, and the planted moved finger (``tests/faults/finger_moved.patch``, now moving a finger of the first island) still prints 0.1725 um.
 
 5.2 P2 Mirror ratio at the rectifier's branch current
