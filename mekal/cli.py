@@ -9,7 +9,6 @@ import sys
 from mekal import sweep
 from mekal.canvas import ShortError
 from mekal.netlist import write_text
-from mekal.primitives import GENERATORS
 from mekal.primitives.current_mirror import PATTERNS
 from mekal.tech import RuleError
 from mekal.verify.check import CHECKS, check_cell, flags_of
@@ -21,14 +20,15 @@ def build(path, out):
     records = sweep.load(path)
     views = []
     for kind, record in records:
-        module = GENERATORS[kind][1]
+        module = sweep.KINDS[kind][1]
         try:
             canvas = module.generate(record)
         except (RuleError, ShortError) as error:
             raise sweep.SweepError(f"{path}: record {record.name}: {error}") from None
         views.append((record.name, canvas, module.netlist(record)))
     for name, canvas, text in views:
-        canvas.write(os.path.join(out, "gds", f"{name}.gds"))
+        if canvas is not None:
+            canvas.write(os.path.join(out, "gds", f"{name}.gds"))
         write_text(os.path.join(out, "spice", f"{name}.spice"), text)
     return [name for name, _, _ in views]
 

@@ -7,7 +7,11 @@ import re
 import tomllib
 
 from mekal import tech
+from mekal.circuits import CIRCUITS
 from mekal.primitives import GENERATORS
+
+# every kind of record that a sweep file may hold
+KINDS = {**GENERATORS, **CIRCUITS}
 
 
 class SweepError(ValueError):
@@ -47,14 +51,14 @@ def load(path):
     records = []
     names = set()
     for kind, entries in data.items():
-        if kind not in GENERATORS:
+        if kind not in KINDS:
             line = text_line(text, kind)
             raise SweepError(f"{path}:{line}: '{kind}' is not a generator "
-                             f"({', '.join(GENERATORS)})")
+                             f"({', '.join(KINDS)})")
         if not isinstance(entries, list):
             raise SweepError(f"{path}:{text_line(text, kind)}: '{kind}' must be written "
                              f"as [[{kind}]] tables")
-        record_class = GENERATORS[kind][0]
+        record_class = KINDS[kind][0]
         fields = {f.name for f in dataclasses.fields(record_class)}
         for entry in entries:
             name = entry.get("name")

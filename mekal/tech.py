@@ -2,7 +2,7 @@
 # tech.py : SG13G2 layers and layout rule values, by rule name
 # ============================================================================
 # Rule values in um from "SG13G2 Open Source Layout Rules" (Rev. 0.4),
-# sections 2, 5, 6.11 and 7.2.
+# sections 2, 5, 6.4, 6.11 and 7.2.
 
 import math
 
@@ -83,6 +83,8 @@ RULES = {
     "Gat.c":   0.18,
     "Gat.d":   0.07,
     "Gat.e":   0.09,
+    # rhigh resistor
+    "Rhi.a":   0.50,
     # pSD
     "pSD.a":   0.31,
     "pSD.b":   0.31,

@@ -1,0 +1,186 @@
+# ============================================================================
+# rect_comparator.py : folded-cascode comparator of the rectifier channel
+# ============================================================================
+
+from dataclasses import dataclass, fields
+
+from mekal import tech
+from mekal.devices import mos
+from mekal.netlist import render
+from mekal.primitives import current_mirror, diff_pair
+
+PORTS = ["INP", "INN", "OUT", "VDD", "VSS"]
+
+# device type of every sized device, by its field prefix
+DEVICES = {
+    "reference_n":   "n", "reference_p":   "p",
+    "tail":          "n", "fold":          "p", "fold_cascode": "p",
+    "pcas_sink":     "n", "pcas_diode":    "p",
+    "ncas_source":   "p", "ncas_diode":    "n",
+    "stage2":        "n", "stage2_source": "p",
+    "clamp":         "n", "clamp_switch":  "n",
+    "inverter_n":    "n", "inverter_p":    "p",
+    "startup":       "n", "startup_sink":  "n",
+    "startup_pull":  "p", "startup_cap":   "p",
+}
+
+# copies of a reference device take its L, so only their widths are given
+COPIES = {
+    "tail":          "reference_n", "pcas_sink":     "reference_n",
+    "startup_sink":  "reference_n", "fold":          "reference_p",
+    "ncas_source":   "reference_p",
+}
+
+# ----------------------------------------------------------------------------
+# Record
+# ----------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class RectComparator:
+    name: str
+
+    # input pair and load mirror, drawn by the primitives
+    pair_w: float
+    pair_l: float
+    pair_fingers: int
+    load_w: float
+    load_l: float
+    load_fingers: int
+    load_cas_w: float
+    load_cas_l: float
+    load_cas_fingers: int
+
+    # reference: beta multiplier on an rhigh resistor
+    reference_n_w: float
+    reference_n_l: float
+    reference_ratio: int
+    reference_p_w: float
+    reference_p_l: float
+    resistor_w: float
+    resistor_l: float
+
+    # copies of the reference devices
+    tail_w: float
+    fold_w: float
+    pcas_sink_w: float
+    ncas_source_w: float
+    startup_sink_w: float
+
+    # cascodes and their bias diodes
+    fold_cascode_w: float
+    fold_cascode_l: float
+    pcas_diode_w: float
+    pcas_diode_l: float
+    ncas_diode_w: float
+    ncas_diode_l: float
+
+    # second stage, its clamp and the output inverter
+    stage2_w: float
+    stage2_l: float
+    stage2_source_w: float
+    stage2_source_l: float
+    clamp_w: float
+    clamp_l: float
+    clamp_switch_w: float
+    clamp_switch_l: float
+    inverter_n_w: float
+    inverter_n_l: float
+    inverter_p_w: float
+    inverter_p_l: float
+
+    # start-up
+    startup_w: float
+    startup_l: float
+    startup_pull_w: float
+    startup_pull_l: float
+    startup_cap_w: float
+    startup_cap_l: float
+    kit: str = tech.KIT
+
+    def __post_init__(self):
+        tech.check_kit(self.kit)
+        for field in fields(self):
+            if field.name in ("name", "kit"):
+                continue
+            value = getattr(self, field.name)
+            if field.type is int:
+                tech.check_count(field.name, value)
+            else:
+                tech.check_length(field.name, value)
+        for prefix, kind in DEVICES.items():
+            self.check_device(prefix, kind)
+        if self.reference_ratio < 2:
+            raise tech.RuleError(f"reference_ratio: {self.reference_ratio}; the reference "
+                                 f"needs a ratio of 2 or more to have a current")
+        if self.resistor_w < tech.rule("Rhi.a") - 1e-9:
+            raise tech.RuleError(f"resistor_w: {self.resistor_w} um is under "
+                                 f"{tech.rule('Rhi.a')} um (Rhi.a)")
+        if self.resistor_l < self.resistor_w - 1e-9:
+            raise tech.RuleError(f"resistor_l: {self.resistor_l} um is shorter than its width")
+        self.pair
+        self.load
+
+    def check_device(self, prefix, kind):
+        model = tech.MOS_MODELS[kind]
+        w = getattr(self, f"{prefix}_w")
+        l = self.length(prefix)
+        least_w = tech.DEVICE_MIN_W[model]
+        if w < least_w - 1e-9:
+            raise tech.RuleError(f"{prefix}_w: {w} um is under {least_w} um, the least W "
+                                 f"of {model}")
+        least_l = mos.least_l(model)
+        if l < least_l - 1e-9:
+            raise tech.RuleError(f"{prefix}_l: {l} um is under {least_l} um, the least L "
+                                 f"of {model} ({tech.DEVICE_MIN_L_RULE[model]})")
+
+    def length(self, prefix):
+        return getattr(self, f"{COPIES.get(prefix, prefix)}_l")
+
+    @property
+    def ports(self):
+        return list(PORTS)
+
+    @property
+    def pair(self):
+        try:
+            return diff_pair.DiffPair(name=f"{self.name}_pair", type="n", w=self.pair_w,
+                                      l=self.pair_l, fingers=self.pair_fingers)
+        except tech.RuleError as error:
+            raise tech.RuleError(f"pair_{error}") from None
+
+    @property
+    def load(self):
+        try:
+            return current_mirror.CurrentMirror(
+                name=f"{self.name}_load", type="n", w=self.load_w, l=self.load_l,
+                fingers=self.load_fingers, ratio=1, cas_w=self.load_cas_w,
+                cas_l=self.load_cas_l, cas_fingers=self.load_cas_fingers)
+        except tech.RuleError as error:
+            raise tech.RuleError(f"load_{error}") from None
+
+    def size(self, prefix, times=1):
+        """w= and l= of a device, its width times a factor."""
+        w = tech.snap(getattr(self, f"{prefix}_w") * times)
+        return f"w={number(w)}u l={number(self.length(prefix))}u"
+
+
+def number(value):
+    return f"{tech.snap(value):.3f}".rstrip("0").rstrip(".")
+
+
+# ----------------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------------
+
+
+def generate(record):
+    """The layout is drawn from the same record in a later release; no view yet."""
+    return None
+
+
+def netlist(record):
+    pair = diff_pair.netlist(record.pair)
+    load = current_mirror.netlist(record.load)
+    return pair + load + render("rect_comparator", record, pair=record.pair,
+                                load=record.load)
