@@ -5,8 +5,8 @@
 PYTHON  ?= python3
 VENV    ?= .venv
 BIN     := $(VENV)/bin
-SWEEPS  := designs/primitives/sweep.toml
-CONFIGS := signoff/primitives.toml
+SWEEPS  := designs/primitives/sweep.toml designs/rectifier/sweep.toml
+CONFIGS := signoff/primitives.toml signoff/rectifier.toml
 
 # the kit's .spiceinit names its models through $PDK
 export PDK := ihp-sg13g2
