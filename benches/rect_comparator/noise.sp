@@ -23,7 +23,7 @@ Vinn   inn   0     {vdd}
 
 * held at the trip point
 Vhalf  half  0     {vdd / 2}
-Eloop  fb    inn   half out 10
+Eloop  fb    inn   half out 0.1
 Vdrive inp   fb    dc 0 ac 1
 Xdut   inp inn out vdd 0 rect_comparator
 Cload  out   0     {cload}
@@ -50,7 +50,7 @@ let delay_slow = max(out_rise - in_rise, out_fall - in_fall)
 set stepped = $curplot
 
 * unity-gain frequency, found as in the ac bench
-alter Eloop gain = 10
+alter Eloop gain = 0.1
 ac dec 50 1m 10g
 let gain_mag_db = db(v(out) / (v(inp) - v(inn)))
 meas ac unity when gain_mag_db=0 fall=1

@@ -6,11 +6,12 @@ startup bench: rect_comparator supplied by a ramp from 0 V against one supplied 
 * over the last 100 us against the other's, in percent.
 
 .param tramp = 10u
+.param below = {-0.05 / vdd}
 
 Vop   vop   0     {vdd}
 Vramp vramp 0     PWL(0 0 {tramp} {vdd})
-Eop   inpo  vop   vop   0 -0.05 / {vdd}
-Eramp inpr  vramp vramp 0 -0.05 / {vdd}
+Eop   inpo  vop   vop   0 {below}
+Eramp inpr  vramp vramp 0 {below}
 Xop   inpo  vop   outo  vop   0 rect_comparator
 Xramp inpr  vramp outr  vramp 0 rect_comparator
 
