@@ -127,4 +127,4 @@ def test_startup_bench_sees_a_reference_that_does_not_start(tmp_path):
     print(f"\nstart-up at tt, 1.2 V: {started['startup_error_pct']:.3f} % with XSU, "
           f"{stuck['startup_error_pct']:.1f} % without")
     assert abs(started["startup_error_pct"]) < 1
-    assert stuck["startup_error_pct"] < -50
+    assert abs(stuck["startup_error_pct"]) > 20

@@ -47,6 +47,7 @@ FIGURES = {
     "ac":     ("gain_db", "ugf_hz", "psrr_db", "cmrr_db"),
     "noise":  ("noise_uv", "bw_hz", "step_us", "ugf_hz", "delay_us_slow"),
     "supply": ("iq_low_ua", "iq_high_ua"),
+    "startup": ("startup_error_pct", "startup_iq_ua"),
 }
 
 

@@ -1,9 +1,8 @@
 ac bench: open-loop gain, supply and common-mode rejection of rect_comparator
 * The operating point is held at the trip point by a loop of ideal elements.
-* Eloop drives INP from INN by a tenth of the error of OUT from half the
+* Eloop drives INP from INN by ten times the error of OUT from half the
 * supply, and the AC stimulus Vdrive lies in series with it (voltage
-* injection). With a loop gain of 10 the operating point at ss_cold and
-* 1.2 V settled with INP 6 V above INN, so the loop's own gain is kept low. Every gain is taken from the AC voltages at INP, INN, VDD and
+* injection). Every gain is taken from the AC voltages at INP, INN, VDD and
 * OUT, so the closed loop does not enter the open-loop figures. The gain is
 * read at 1 mHz.
 * A very large L and C that open the loop for AC (1e12 H and 1e6 F, or 1e6 H
@@ -20,7 +19,7 @@ ac bench: open-loop gain, supply and common-mode rejection of rect_comparator
 Vsup   vdd   0     dc {vdd} ac 0
 Vinn   inn   0     dc {vdd} ac 0
 Vhalf  half  0     {vdd / 2}
-Eloop  fb    inn   half out 0.1
+Eloop  fb    inn   half out 10
 Vdrive inp   fb    dc 0 ac 1
 Xdut   inp inn out vdd 0 rect_comparator
 Cload  out   0     {cload}

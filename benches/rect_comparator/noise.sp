@@ -23,7 +23,7 @@ Vinn   inn   0     {vdd}
 
 * held at the trip point
 Vhalf  half  0     {vdd / 2}
-Eloop  fb    inn   half out 0.1
+Eloop  fb    inn   half out 10
 Vdrive inp   fb    dc 0 ac 1
 Xdut   inp inn out vdd 0 rect_comparator
 Cload  out   0     {cload}
@@ -39,8 +39,11 @@ Bmid   smid  0     V = v(sout) - v(vdd) / 2
 .control
 * Slower delay, found as in the delay bench. The held loop can oscillate in
 * a transient, which slowed the run fivefold on a two-stage trial circuit, so
-* it is opened until the transient ends.
+* it is opened until the transient ends. Xdut's input is then held 10 mV
+* below INN, because an open comparator at its trip point has an operating
+* point that ngspice found only by its transient fallback, or not at all.
 alter Eloop gain = 0
+alter Vdrive dc = -0.01
 tran 1n 150u 0 10n
 meas tran in_rise  when v(din)=0 rise=1
 meas tran in_fall  when v(din)=0 fall=1
@@ -50,7 +53,8 @@ let delay_slow = max(out_rise - in_rise, out_fall - in_fall)
 set stepped = $curplot
 
 * unity-gain frequency, found as in the ac bench
-alter Eloop gain = 0.1
+alter Vdrive dc = 0
+alter Eloop gain = 10
 ac dec 50 1m 10g
 let gain_mag_db = db(v(out) / (v(inp) - v(inn)))
 meas ac unity when gain_mag_db=0 fall=1

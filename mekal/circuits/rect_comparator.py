@@ -18,8 +18,9 @@ DEVICES = {
     "pcas_sink":     "n", "pcas_diode":    "p",
     "ncas_source":   "p", "ncas_diode":    "n",
     "stage2":        "n", "stage2_source": "p",
-    "clamp":         "n", "clamp_switch":  "n",
+    "clamp":         "n", "clamp_switch":  "n", "clamp_return": "p",
     "inverter_n":    "n", "inverter_p":    "p",
+    "keep":          "p",
     "startup":       "n", "startup_sink":  "n",
     "startup_pull":  "p", "startup_cap":   "p",
 }
@@ -28,7 +29,7 @@ DEVICES = {
 COPIES = {
     "tail":          "reference_n", "pcas_sink":     "reference_n",
     "startup_sink":  "reference_n", "fold":          "reference_p",
-    "ncas_source":   "reference_p",
+    "ncas_source":   "reference_p", "keep":          "reference_p",
 }
 
 # ----------------------------------------------------------------------------
@@ -66,6 +67,7 @@ class RectComparator:
     pcas_sink_w: float
     ncas_source_w: float
     startup_sink_w: float
+    keep_w: float
 
     # cascodes and their bias diodes
     fold_cascode_w: float
@@ -84,6 +86,8 @@ class RectComparator:
     clamp_l: float
     clamp_switch_w: float
     clamp_switch_l: float
+    clamp_return_w: float
+    clamp_return_l: float
     inverter_n_w: float
     inverter_n_l: float
     inverter_p_w: float

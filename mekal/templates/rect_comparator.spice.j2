@@ -26,9 +26,14 @@ XF2  f2   pb   VDD  VDD  sg13_hv_pmos {{ record.size("fold") }} ng=1 m=1
 XC1  nd   pcas f1   VDD  sg13_hv_pmos {{ record.size("fold_cascode") }} ng=1 m=1
 XC2  n1   pcas f2   VDD  sg13_hv_pmos {{ record.size("fold_cascode") }} ng=1 m=1
 XLOAD nd   n1   ncas VSS  VSS  {{ load.name }}
-* clamp of n1 once the output is high, enabled through the output's own state
+* keep-alive currents into both sides of the load, so a starved folding branch
+* leaves no node without a DC path
+XKA1 nd   pb   VDD  VDD  sg13_hv_pmos {{ record.size("keep") }} ng=1 m=1
+XKA2 n1   pb   VDD  VDD  sg13_hv_pmos {{ record.size("keep") }} ng=1 m=1
+* clamp of n1 while OUT is high; XKR lifts kk to VDD while OUT is low
 XKD  n1   n1   kk   VSS  sg13_hv_nmos {{ record.size("clamp") }} ng=1 m=1
 XKS  kk   OUT  x    VSS  sg13_hv_nmos {{ record.size("clamp_switch") }} ng=1 m=1
+XKR  kk   OUT  VDD  VDD  sg13_hv_pmos {{ record.size("clamp_return") }} ng=1 m=1
 * second stage and output inverter
 XS2  x    n1   VSS  VSS  sg13_hv_nmos {{ record.size("stage2") }} ng=1 m=1
 XS2P x    pb   VDD  VDD  sg13_hv_pmos {{ record.size("stage2_source") }} ng=1 m=1
