@@ -74,6 +74,20 @@ datasheet: build
 	signoff run signoff/primitives.toml 2>&1 | tee build/signoff/primitives.out
 	$(BIN)/python doc/primitives/generate.py
 
+# Run by hand, never by CI. The spec check fails while the comparator has no
+# layout, so the report's generator judges each value against its row.
+CROSSINGS := designs/rectifier/crossings.toml
+
+.PHONY: crossings
+crossings: build
+	mkdir -p build/signoff
+	{ echo "command: signoff run $(CROSSINGS)"; \
+	  echo "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/rect_comparator' || echo ' with uncommitted changes')"; \
+	  echo "started: $$(date -u '+%Y-%m-%d %H:%M:%S UTC')"; \
+	  signoff run $(CROSSINGS) 2>&1; \
+	  echo "ended: $$(date -u '+%Y-%m-%d %H:%M:%S UTC')"; } | tee build/signoff/crossings.out
+	$(BIN)/python doc/rect_comparator/crossings.py
+
 pending:
 	@cat signoff/pending
 
