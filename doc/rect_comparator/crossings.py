@@ -500,8 +500,8 @@ def write_report(config, run, points, step, locked):
     out.append(list_table(["item", "value"], table, [25, 75]))
     if any("has no layout yet" in line for line in run.spec_lines):
         out.append("\n".join([
-            "signoff fails the spec check while the comparator has no layout, because a "
-            "row must hold on the extracted netlist.",
+            "The spec check of signoff fails while the comparator has no layout, because "
+            "a row must hold on the extracted netlist.",
             "The values are therefore judged here on the schematic against the limits of "
             "the rows.",
         ]) + "\n")

@@ -75,6 +75,13 @@ own checks before `signoff`.
 and pictures of `doc/primitives/` from that run with
 `doc/primitives/generate.py`.
 
+`doc/rect_comparator/crossings.rst` gives the comparator's delay, systematic
+offset and supply current at the corner crossings that CI does not run.
+`make crossings` runs `signoff run designs/rectifier/crossings.toml` (6 min 5 s
+on eight cores at commit 030b26f), keeps its output in
+`build/signoff/crossings.out`, and writes the report again with
+`doc/rect_comparator/crossings.py`. CI does not run it.
+
 The switch generator sizes each switch from `mekal/data/ron_w.toml`, the
 drain current per um of width of a fully-on hv device at every process, at
 -40, 27 and 125 C and at 1.2 V and 3.3 V. `make switch-table` writes it again
