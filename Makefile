@@ -74,6 +74,13 @@ datasheet: build
 	signoff run signoff/primitives.toml 2>&1 | tee build/signoff/primitives.out
 	$(BIN)/python doc/primitives/generate.py
 
+# tables of the comparator's datasheet, from a whole run of the rectifier
+.PHONY: comparator-datasheet
+comparator-datasheet: build
+	mkdir -p build/signoff
+	signoff run signoff/rectifier.toml 2>&1 | tee build/signoff/rectifier.out
+	$(BIN)/python doc/rect_comparator/generate.py
+
 pending:
 	@cat signoff/pending
 

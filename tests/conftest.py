@@ -77,3 +77,17 @@ def written_gds(tmp_path_factory):
         return cache[record.name]
 
     return read
+
+
+# ----------------------------------------------------------------------------
+# Datasheet generators
+# ----------------------------------------------------------------------------
+
+
+def refused(generator, build, out, capsys):
+    """A generator's run that must exit 1, write nothing and say why."""
+    code = generator.main(["--build", str(build), "--out", str(out)])
+    _, err = capsys.readouterr()
+    assert code == 1
+    assert not out.exists()
+    return err

@@ -7,7 +7,7 @@ import json
 
 import pytest
 
-from conftest import RECORDS, ROOT
+from conftest import RECORDS, ROOT, refused
 
 GENERATOR = ROOT / "doc" / "primitives" / "generate.py"
 
@@ -43,14 +43,6 @@ def build(tmp_path):
     return tmp_path / "build"
 
 
-def refused(build, out, capsys):
-    code = generate.main(["--build", str(build), "--out", str(out)])
-    _, err = capsys.readouterr()
-    assert code == 1
-    assert not out.exists()
-    return err
-
-
 def rows_of(table):
     return sum(1 for line in table.splitlines() if line.startswith("   * - ")) - 1
 
@@ -67,7 +59,7 @@ def test_run_fixture_is_read(build):
 
 def test_refuses_missing_report(build, tmp_path, capsys):
     (build / "signoff" / "primitives" / "report.json").unlink()
-    err = refused(build, tmp_path / "out", capsys)
+    err = refused(generate, build, tmp_path / "out", capsys)
     assert "report.json is missing" in err
 
 
@@ -78,7 +70,7 @@ def test_refuses_missing_report(build, tmp_path, capsys):
 ], ids=["empty", "no_verdict", "verdict_not_last"])
 def test_refuses_output_without_verdict(build, tmp_path, capsys, text):
     (build / "signoff" / "primitives.out").write_text(text)
-    err = refused(build, tmp_path / "out", capsys)
+    err = refused(generate, build, tmp_path / "out", capsys)
     assert "primitives.out" in err
 
 

@@ -2,25 +2,20 @@
 # generate.py : tables and layout pictures of the primitives datasheet
 # ============================================================================
 
-import argparse
-import csv
 import dataclasses
-import datetime
 import hashlib
-import json
 import os
 import re
 import struct
-import subprocess
 import sys
-import tomllib
 import zlib
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+for folder in (ROOT, ROOT / "doc"):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
 
 import klayout.db as db                                    # noqa: E402
 import klayout.lay as lay                                  # noqa: E402
@@ -29,11 +24,17 @@ from mekal import sweep, tech                              # noqa: E402
 from mekal.measure import spice                            # noqa: E402
 from mekal.primitives import GENERATORS                    # noqa: E402
 
+import datasheet                                           # noqa: E402
+from datasheet import (DatasheetError, condition, limit_text, list_table,  # noqa: E402
+                       load_toml, margin, number, plain, read_summary, read_values,
+                       split_where)
+
 SWEEP     = ROOT / "designs" / "primitives" / "sweep.toml"
 CONFIG    = ROOT / "signoff" / "primitives.toml"
 RUN_NAME  = "primitives"
 GENERATOR = "doc/primitives/generate.py"
 OUTPUTS   = ("doc/primitives.rst", "doc/primitives/")
+TARGET    = "datasheet"
 
 KINDS = ("diff_pair", "current_mirror", "switch", "cap_array", "guard_ring")
 
@@ -69,14 +70,9 @@ UNITS = {
 }
 HIDDEN = ("name", "kit", "sizing")
 
-VERDICT   = re.compile(r"^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)\b")
 WIRING    = re.compile(r"^(Cw\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 INSTANCE  = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+cap_cmim\b")
 SUBSTRATE = "untied_substrate"
-
-
-class DatasheetError(Exception):
-    """An input of the datasheet that is missing, garbled or out of step."""
 
 
 # ----------------------------------------------------------------------------
@@ -84,102 +80,13 @@ class DatasheetError(Exception):
 # ----------------------------------------------------------------------------
 
 
-@dataclass(frozen=True)
-class Run:
-    verdict: str            # last line that signoff printed
-    date: str               # end of the run, UTC
-    commit: str
-    report: dict
-    folder: Path            # build/signoff/primitives
-    build: Path
-
-    def stamp(self):
-        return f"the signoff run of {self.date} on commit {self.commit}"
-
-
 def read_json(path):
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing; make datasheet runs signoff, which writes it")
-    try:
-        data = json.loads(path.read_text())
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise DatasheetError(f"{path} is not a signoff report ({error})") from None
-    for key in ("verdict", "figures", "checks", "inputs"):
-        if not isinstance(data, dict) or key not in data:
-            raise DatasheetError(f"{path} is not a signoff report (no '{key}')")
-    return data
-
-
-def verdict_line(path):
-    """The last line of the saved signoff output, which must be its verdict."""
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing; make datasheet saves the output of "
-                             f"signoff run there")
-    lines = [line.rstrip() for line in path.read_text(errors="replace").splitlines()]
-    lines = [line for line in lines if line]
-    if not lines:
-        raise DatasheetError(f"{path} is empty")
-    last = lines[-1]
-    if not VERDICT.match(last):
-        raise DatasheetError(f"{path}: the last line is not a signoff verdict: {last!r}")
-    return last
-
-
-def commit_of(root):
-    """Short commit of HEAD, its time, and whether tracked inputs differ from it."""
-    try:
-        head = git(root, "rev-parse", "--short", "HEAD").strip()
-        seconds = int(git(root, "log", "-1", "--format=%ct", "HEAD"))
-        status = git(root, "status", "--porcelain", "--untracked-files=no")
-    except (OSError, ValueError, subprocess.CalledProcessError) as error:
-        raise DatasheetError(f"git can't name the commit of {root} ({error})") from None
-
-    # the datasheet and its generated files are outputs of the run, not inputs
-    changed = [line[3:] for line in status.splitlines() if line.strip()]
-    changed = [path for path in changed if not path.startswith(OUTPUTS)]
-    text = head + (" with uncommitted changes" if changed else "")
-    return text, seconds
-
-
-def git(root, *arguments):
-    done = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True,
-                          check=True)
-    return done.stdout
+    return datasheet.read_json(path, TARGET)
 
 
 def read_run(build):
     """The saved output and the report of one run, checked against each other."""
-    output = build / "signoff" / f"{RUN_NAME}.out"
-    folder = build / "signoff" / RUN_NAME
-    line = verdict_line(output)
-    word = VERDICT.match(line).group(1)
-    if word == "ERROR":
-        raise DatasheetError(f"{output}: signoff could not read the configuration ({line})")
-    if word == "PARTIAL":
-        raise DatasheetError(f"{output}: the run left checks out ({line}); the datasheet "
-                             f"needs a whole run")
-    report = read_json(folder / "report.json")
-    for name in READ_CHECKS:
-        status = report["checks"].get(name, {}).get("status")
-        if status not in ("pass", "fail", "open"):
-            raise DatasheetError(f"{folder / 'report.json'}: the check {name} did not run "
-                                 f"(status {status})")
-    if report["verdict"] != word:
-        raise DatasheetError(
-            f"{folder / 'report.json'} gives the verdict {report['verdict']} but {output} "
-            f"ends in {line!r}, so they come from different runs")
-
-    # the report is written just before the verdict line
-    ended = output.stat().st_mtime
-    if (folder / "report.json").stat().st_mtime > ended + 2:
-        raise DatasheetError(f"{folder / 'report.json'} is newer than {output}; run "
-                             f"make datasheet again")
-    commit, committed = commit_of(ROOT)
-    if committed > ended:
-        raise DatasheetError(f"{output} is older than the commit at HEAD; run make "
-                             f"datasheet again")
-    date = datetime.datetime.fromtimestamp(ended, tz=datetime.timezone.utc)
-    return Run(line, date.strftime("%Y-%m-%d %H:%M UTC"), commit, report, folder, build)
+    return datasheet.read_run(build, RUN_NAME, READ_CHECKS, TARGET, OUTPUTS)
 
 
 # ----------------------------------------------------------------------------
@@ -202,14 +109,6 @@ class Config:
                 raise DatasheetError(f"{CONFIG}: [vars] has no entry {name[1:]}")
             return self.vars[name[1:]]
         return name
-
-
-def load_toml(path):
-    try:
-        with open(path, "rb") as stream:
-            return tomllib.load(stream)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DatasheetError(f"{path}: can't read the configuration ({error})") from None
 
 
 def read_config(path=CONFIG):
@@ -241,33 +140,6 @@ def read_records(path=SWEEP):
 # ----------------------------------------------------------------------------
 
 
-def list_table(header, rows, widths=None):
-    """A list-table; a blank cell is an error, never a table with a gap."""
-    lines = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        lines.append("   :widths: " + " ".join(str(width) for width in widths))
-    lines.append("")
-    for row in [header] + rows:
-        if len(row) != len(header):
-            raise DatasheetError(f"a table row has {len(row)} cells against {len(header)}: "
-                                 f"{row}")
-        for index, cell in enumerate(row):
-            text = str(cell).strip()
-            if not text:
-                raise DatasheetError(f"a table cell is blank in the row {row}")
-            lines.append(("   * - " if index == 0 else "     - ") + text)
-    return "\n".join(lines) + "\n"
-
-
-def plain(text):
-    """Text from signoff, with the characters that reStructuredText reads escaped."""
-    return re.sub(r"([\\`*_|<>\[\]])", r"\\\1", text)
-
-
-def number(value, digits=5):
-    return f"{value:.{digits}g}"
-
-
 def parameter(value):
     """A record's parameter as the sweep file gives it."""
     if isinstance(value, bool):
@@ -281,20 +153,6 @@ def parameter(value):
     if value == "":
         return "none"
     return str(value)
-
-
-def condition(text):
-    """Where a value was taken, as 'vdd=1.2' becomes 'at 1.2 V'."""
-    text = re.sub(r"\bvdd=(\S+)", r"at \1 V", text.strip())
-    text = re.sub(r"\btemp=(\S+)", r"\1 C", text)
-    return text
-
-
-def split_where(where):
-    """Corner and condition of a values.csv place, as 'ss_cold vdd=1.2'."""
-    corner = re.split(r"[ ,]", where.strip(), maxsplit=1)[0]
-    rest = where.strip()[len(corner):].lstrip(" ,")
-    return corner, condition(rest)
 
 
 # ----------------------------------------------------------------------------
@@ -381,15 +239,7 @@ def check_records(records, report):
 
 def run_table(run):
     """Verdict, date and commit of the run, and the status of each check."""
-    rows = [
-        ["verdict (last line printed)",
-         plain(run.verdict) if "`" in run.verdict else f"``{run.verdict}``"],
-        ["date of the run", run.date],
-        ["commit", run.commit],
-        ["signoff version", str(run.report.get("version", "not given"))],
-    ]
-    summary = list_table(["item", "value"], rows, widths=[30, 70])
-
+    summary = datasheet.run_summary(run)
     rows = []
     for name, check in run.report["checks"].items():
         if not isinstance(check, dict) or "status" not in check:
@@ -402,65 +252,6 @@ def run_table(run):
     checks = list_table(["check", "status", "time (s)", "items", "failed items"], rows,
                         widths=[12, 10, 10, 10, 58])
     return summary, checks
-
-
-def read_values(folder):
-    """Values of every specification row, by row name, as (where, value) pairs."""
-    path = folder / "spec" / "values.csv"
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing; the run's spec check did not finish")
-    found = {}
-    with open(path, newline="") as stream:
-        reader = csv.DictReader(stream)
-        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise DatasheetError(f"{path}: the columns row, where and value are missing")
-        for line_number, line in enumerate(reader, 2):
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise DatasheetError(f"{path}:{line_number}: {line['value']!r} is not a "
-                                     f"number") from None
-            found.setdefault(line["row"], []).append((line["where"], value))
-    return found
-
-
-def read_summary(folder):
-    """Rows of spec/table.md, by their first cell."""
-    path = folder / "spec" / "table.md"
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing; the run's spec check did not finish")
-    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2 or not lines[0].startswith("|"):
-        raise DatasheetError(f"{path} holds no table")
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
-    for wanted in ("Row", "Worst", "Where", "Status"):
-        if wanted not in header:
-            raise DatasheetError(f"{path}: the column {wanted} is missing")
-    rows = {}
-    for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if len(cells) != len(header):
-            raise DatasheetError(f"{path}: the line {line!r} has {len(cells)} cells")
-        rows[cells[0]] = dict(zip(header, cells))
-    return rows
-
-
-def limit_text(row):
-    low, high = row.get("min"), row.get("max")
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g}"
-    if low is not None:
-        return f"at least {low:g}"
-    if high is not None:
-        return f"at most {high:g}"
-    return "none (stretch row)"
-
-
-def margin(row, value):
-    """Distance to the nearer limit; the least margin is the worst value."""
-    distances = [value - row["min"]] if row.get("min") is not None else []
-    distances += [row["max"] - value] if row.get("max") is not None else []
-    return min(distances) if distances else 0.0
 
 
 def spec_rows(kind, records, config):
@@ -664,10 +455,7 @@ def checked_gds(run, name):
     path = run.build / "gds" / f"{name}.gds"
     if not path.is_file():
         raise DatasheetError(f"{path} is missing; run make build")
-    judged = run.report["inputs"].get(key)
-    if judged is None:
-        raise DatasheetError(f"report.json lists no input {key}")
-    if hashlib.sha256(path.read_bytes()).hexdigest() != judged:
+    if not datasheet.judged(run.report, key, path.read_bytes()):
         raise DatasheetError(f"{path} differs from the file that the run judged; run make "
                              f"datasheet again")
     return path
@@ -764,24 +552,7 @@ def generate(build):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write the tables and pictures of "
-                                                 "doc/primitives.rst")
-    parser.add_argument("--build", default=str(ROOT / "build"),
-                        help="folder of the views and the signoff run")
-    parser.add_argument("--out", default=str(ROOT / "doc" / "primitives"),
-                        help="folder of the generated files")
-    arguments = parser.parse_args(argv)
-    try:
-        run, files = generate(Path(arguments.build))
-    except DatasheetError as error:
-        print(f"datasheet: {error}", file=sys.stderr)
-        return 1
-    out = Path(arguments.out)
-    out.mkdir(parents=True, exist_ok=True)
-    for name, data in files.items():
-        (out / name).write_bytes(data)
-    print(f"datasheet: wrote {len(files)} files to {out} from {run.stamp()}; {run.verdict}")
-    return 0
+    return datasheet.command(argv, generate, "doc/primitives.rst", ROOT / "doc" / "primitives", "datasheet")
 
 
 if __name__ == "__main__":
