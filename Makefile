@@ -88,6 +88,13 @@ crossings: build
 	  echo "ended: $$(date -u '+%Y-%m-%d %H:%M:%S UTC')"; } | tee build/signoff/crossings.out
 	$(BIN)/python doc/rect_comparator/crossings.py
 
+# tables of the comparator's datasheet, from a whole run of the rectifier
+.PHONY: comparator-datasheet
+comparator-datasheet: build
+	mkdir -p build/signoff
+	signoff run signoff/rectifier.toml 2>&1 | tee build/signoff/rectifier.out
+	$(BIN)/python doc/rect_comparator/generate.py
+
 pending:
 	@cat signoff/pending
 
