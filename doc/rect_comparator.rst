@@ -69,9 +69,13 @@ Its drains f1 and f2 are fed by the PMOS folding sources XF1 and XF2, and the di
 The cascoded NMOS mirror (subcircuit rect_comparator_load, a current_mirror record of ratio 1) takes branch 1 at its input nd and copies it into the first stage's output n1, where branch 2 arrives.
 n1 therefore rises when INP rises.
 
-Each folding source carries about 0.73 times the tail current.
-The margin over half the tail current keeps both folding branches conducting at 10 mV of overdrive at every corner, while the branch current, which the load mirror's mismatch acts on, stays a quarter of the tail current.
-A ratio of 0.6 let branch 2 starve at ss_cold and 3.3 V, where 10 mV steers 19 % of the tail current, and the rising delay grew to 1.1 us in a scratch run of the first sizing.
+Each folding source carries about 0.73 times the tail current (67.9 nA against 2 x 46.2 nA in the operating point that ``tests/test_comparator_hand.py`` prints at tt).
+The margin over half the tail current keeps both folding branches conducting at 10 mV of overdrive at every corner, while the branch current, which the load mirror's mismatch acts on, stays about a quarter of the tail current.
+A ratio of 0.6 let branch 2 starve at ss_cold and 3.3 V, where 10 mV steers 19 % of the tail current, and the rising delay grew to 1.1 us in a scratch run of the first sizing (2026-12-20, not kept).
+
+XKA1 and XKA2, copies of XRP1 a tenth as wide, feed the same small current into nd and into n1, so the mirror returns what it takes and the balance is unchanged.
+They give nd a DC path when branch 1 starves, as it does whenever INP lies well above INN.
+Without them the operating point of the AC bench at ss_cold could settle with both folding cascodes off and nd floating, which read as a gain of 13 dB.
 
 The cascode gates pcas and ncas come from one diode each, drawn long so that its current density is about 100 times that of the cascode it biases.
 The folding sources then keep about 0.15 V across them, and the load mirror's drains about 0.2 V above ground, in weak inversion at every corner.
@@ -88,13 +92,14 @@ Without a limit n1 would rise almost to VDD when OUT is high, and the falling ed
 The clamp XKD, a diode-connected device of one twentieth of XS2's width over length, holds n1 a few tens of millivolts above XS2's trip point.
 It conducts only through XKS, whose gate is OUT and whose source is x.
 XKS is off while x sits at the inverter's threshold and OUT at half the supply, so the clamp can't hold the circuit in the middle of a transition.
-A first version with XKS's source on ground held OUT near mid-rail over about 2 mV of input and gave a systematic offset of up to 3.4 mV.
+A first version with XKS's source on ground held OUT near mid-rail over about 2 mV of input and gave a systematic offset of up to 3.4 mV (scratch run, 2026-12-20, not kept).
+XKR lifts the middle node kk to VDD while OUT is low, so that kk, which XKD and XKS both leave while OUT is low, keeps a DC path and XKD stays reverse-biased at the trip point.
 
 2.3 Reference and start-up
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The reference is a beta multiplier.
-XR2 is four times as wide as XR1 and its source sits on the rhigh resistor XRR, so in weak inversion the current is n UT ln 4 over R, about 12 nA at tt.
+XR2 is four times as wide as XR1 and its source sits on the rhigh resistor XRR, so in weak inversion the current is n UT ln 4 over R.
 The tail, the folding sources, the cascode bias diodes and the second stage's source are copies of XR1 or XRP1 of the same L, so their currents follow the reference.
 Because the input pair's transconductance over its current is 1 / (n UT), the current that 10 mV steers depends on R alone.
 
@@ -112,9 +117,9 @@ Without XSU the same bench reads -98.3 % at tt and 1.2 V (``tests/test_comparato
 ^^^^^^^^^^^
 
 The plan allots the whole comparator under 0.4 uA at 1.2 V and under 1 uA at 3.3 V.
-The reference current follows T / R, and rhigh falls by 2300 ppm/K and spans 1020 to 1700 ohm/sq from bcs to wcs, so the current at ff_hot is about 4.3 times that at ss_cold.
-The sizing sets the current at ff_hot and 1.2 V just under the allotment in the output-low state, which is the channel's usual state.
-The supply rows of section 5 give the current in both output states.
+The reference current follows T / R, and rhigh falls by 2300 ppm/K and spans 1020 to 1700 ohm/sq from bcs to wcs, so the current at ff_hot is about four times that at ss_cold.
+The sizing sets the current at ff_hot and 1.2 V near the allotment in the output-low state, which is the channel's usual state.
+The supply rows of section 5 give the current in both output states, and the output-high state exceeds the allotment at ff_hot because the second stage then conducts.
 
 3.2 Delay
 ^^^^^^^^^
@@ -125,7 +130,7 @@ The slowest case is ss_cold, where rhigh is largest and the steered current smal
 The input pair's large gate area adds a further lag, because the tail node must follow the input before branch 2 responds.
 Section 7 compares the rising delay with a hand estimate.
 
-The plan's budget of 0.5 us is not met at ss_cold, where the delay reaches about 0.7 us against the limit of 1 us.
+The plan's budget of 0.5 us is not met at ss_cold, where the rising delay approaches 0.75 us against the limit of 1 us (section 5).
 More current would break the current allotment at ff_hot, and a smaller input pair or load mirror would raise the offset, so the sizing keeps margin to both limits instead of meeting both budgets.
 
 3.3 Offset
@@ -135,7 +140,7 @@ The systematic offset is below the 20 uV resolution of the offset bench at every
 The random offset comes from the input pair, the load mirror and the folding sources, in that order of area and in the reverse order of their share.
 The load mirror is kept small, 2.22 um by 2 um, because its gate-drain capacitance loads n1 when n1 sits near ground.
 Its share is reduced by the branch current, a quarter of the tail current.
-The 3-sigma offset of 40 samples reaches about 7.6 mV against the limit of 10 mV for mean and 3 sigma together, and misses the plan's budget of 6 mV.
+The 3-sigma offset of 40 samples lies between 6 mV and 8 mV (section 5), inside the limit of 10 mV for mean and 3 sigma together, but above the plan's budget of 6 mV.
 Section 7 compares the sigma with a Pelgrom estimate.
 
 4 Devices
@@ -157,9 +162,13 @@ The delay of each edge is listed in the table below.
 .. include:: rect_comparator/delays.rst
 
 The noise rows size the noisy bench of a later release.
-Their bandwidth is the unity-gain frequency of the whole chain, including the second stage and the inverter, which lies between 8 MHz and 50 MHz.
-That is far above the 0.5 MHz that the delay implies, so the input-referred noise integrated to it reads a few millivolts.
+Their bandwidth is the unity-gain frequency of the whole chain, including the second stage and the inverter, which lies in the tens of megahertz.
+That is far above the 0.5 MHz to 1.4 MHz that 0.35 over the delay gives, so the input-referred noise integrated to it reads a few millivolts.
 Whether that bandwidth is the one the noisy bench needs is a question for that bench (review case S3).
+At ss_cold and 3.3 V the noise bench gets no operating point with its comparator held in the loop beside the stepped copy, so the noise rows have no value there; the AC bench, which holds the same loop alone, settles.
+
+The rectifier's benches run with the ngspice options itl1=500 and rshunt=1e14 (``signoff/rectifier.toml``).
+The first lets a dc sweep that starts with the output high converge, and the second, 33 fA at 3.3 V on each node, let the held loop of the AC bench converge at ss_cold.
 
 6 Crossings
 -----------

@@ -62,8 +62,12 @@ ROLES = {
     "XF2":       ("fold",           "folding current source into f2"),
     "XC1":       ("fold_cascode",   "folding cascode from f1 to nd"),
     "XC2":       ("fold_cascode",   "folding cascode from f2 to n1"),
+    "XKA1":      ("keep",           "keep-alive current into nd, so a starved branch leaves "
+                                    "nd a DC path"),
+    "XKA2":      ("keep",           "keep-alive current into n1, equal to XKA1's"),
     "XKD":       ("clamp",          "diode clamp of n1, in series with XKS"),
     "XKS":       ("clamp_switch",   "clamp switch, on while OUT is high"),
+    "XKR":       ("clamp_return",   "lifts kk to VDD while OUT is low, so kk has a DC path"),
     "XS2":       ("stage2",         "second stage, its gate on n1"),
     "XS2P":      ("stage2_source",  "current source of the second stage"),
     "XIN":       ("inverter_n",     "output inverter, n side"),

@@ -45,14 +45,16 @@ test dependencies. CI runs both through `.ci/run`, which also prints
 | `mekal/place.py` | common-centroid and interdigitated finger orders |
 | `mekal/route.py` | Manhattan router, Metal2 across and Metal3 up and down |
 | `mekal/primitives/` | diff pair, guard rings, cascoded current mirror, switch and MIM cap array |
+| `mekal/circuits/` | the rectifier's cells, drawn from the primitives (the comparator, schematic only so far) |
 | `mekal/templates/` | one SPICE template per generator |
 | `mekal/data/` | on-current per width of the hv switches, written by `benches/switch/characterise.py` |
 | `mekal/verify/` | own layout checks (`mekal ring-check`, `mekal check`) |
 | `mekal/measure/` | ngspice bench runs and own measurements |
 | `designs/primitives/sweep.toml` | the records of the release 0.1 primitives |
+| `designs/rectifier/` | the record of the rectifier's comparator, and the crossings configuration run outside CI |
 | `benches/` | ngspice decks held to the specification |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
-| `doc/` | the datasheet of the primitives (`doc/primitives.rst`) and the design review |
+| `doc/` | the datasheets of the primitives (`doc/primitives.rst`) and of the comparator (`doc/rect_comparator.rst`), and the design review |
 
 `mekal build SWEEP` writes `build/gds/NAME.gds` and `build/spice/NAME.spice`
 for every record of a sweep file, and writes nothing when any record breaks a
@@ -75,10 +77,15 @@ own checks before `signoff`.
 and pictures of `doc/primitives/` from that run with
 `doc/primitives/generate.py`.
 
+`doc/rect_comparator.rst` is the datasheet of the rectifier's comparator.
+`make comparator-datasheet` runs `signoff run signoff/rectifier.toml`, keeps
+its output, and writes the tables of `doc/rect_comparator/` with
+`doc/rect_comparator/generate.py`.
+
 `doc/rect_comparator/crossings.rst` gives the comparator's delay, systematic
 offset and supply current at the corner crossings that CI does not run.
-`make crossings` runs `signoff run designs/rectifier/crossings.toml` (6 min 5 s
-on eight cores at commit 030b26f), keeps its output in
+`make crossings` runs `signoff run designs/rectifier/crossings.toml` (about
+6 min on eight cores), keeps its output in
 `build/signoff/crossings.out`, and writes the report again with
 `doc/rect_comparator/crossings.py`. CI does not run it.
 
