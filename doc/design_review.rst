@@ -99,7 +99,7 @@ Severity is given as rated in the review of the plan.
      - medium
      - The budget is a true 3 sigma under 6 mV and a systematic offset under 1.5 mV at each corner and VRECT.
      - The offset bench without samples at all six points, then the 40-sample offset row.
-     - open, part not built yet (pending rows ``unbuilt:rectifier:rect_comparator`` and ``rectifier:spec:offset``)
+     - the systematic offset is held at all six points by the project row offset_systematic of ``signoff/rectifier.toml`` and the 40-sample row offset is met on the schematic (``doc/rect_comparator.rst``); the row stays open until the layout is extracted (pending row ``rectifier:spec:offset``)
 
 2.1 R1 Arming that locks out both channels
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -280,7 +280,7 @@ The cases, the rules adopted for the design and their status are listed in the t
    * - S3
      - Noise sized by the open-loop bandwidth of the comparator is too small and too slow to cause chatter.
      - The noise bandwidth is the comparator's unity-gain frequency, or 0.35 / delay where that is higher.
-     - open, part not built yet (pending row ``rectifier:spec:transitions_most``)
+     - the comparator's noise bench prints the bandwidth, the rms and the step (project rows noise, noise_bw and noise_step of ``signoff/rectifier.toml``); the noisy bench is not built yet (pending row ``rectifier:spec:transitions_most``)
 
 3.1 S1 Glitch at turn-on
 ^^^^^^^^^^^^^^^^^^^^^^^^
