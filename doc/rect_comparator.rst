@@ -173,10 +173,10 @@ The first lets a dc sweep that starts with the output high converge, and the sec
 6 Crossings
 -----------
 
-The delay, the systematic offset and the supply current at the crossings that the locked corners leave out are listed in the table below.
-They come from ``make crossings``, which runs ``designs/rectifier/crossings.toml`` outside CI.
-
-.. include:: rect_comparator/crossings.rst
+The delay, the systematic offset and the supply current at the crossings that the locked corners leave out are given in the report ``doc/rect_comparator/crossings.rst``.
+It comes from ``make crossings``, which runs ``designs/rectifier/crossings.toml`` outside CI over every process at -40 C, 27 C and 125 C with passives at typ, bcs and wcs, and names its run.
+The comparator works at every crossing and both supplies.
+The slowest edge, 0.694 us, is the rising one at sf, -40 C, wcs and 1.2 V, and the largest supply current, 0.50 uA with OUT high, is at sf, 125 C, bcs and 3.3 V (run on commit 6f79015, 2026-12-20 22:36 UTC).
 
 7 Hand comparisons
 ------------------

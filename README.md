@@ -84,8 +84,8 @@ its output, and writes the tables of `doc/rect_comparator/` with
 
 `doc/rect_comparator/crossings.rst` gives the comparator's delay, systematic
 offset and supply current at the corner crossings that CI does not run.
-`make crossings` runs `signoff run designs/rectifier/crossings.toml` (about
-6 min on eight cores), keeps its output in
+`make crossings` runs `signoff run designs/rectifier/crossings.toml` (4 min 8 s
+on eight cores at commit 6f79015), keeps its output in
 `build/signoff/crossings.out`, and writes the report again with
 `doc/rect_comparator/crossings.py`. CI does not run it.
 
