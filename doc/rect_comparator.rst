@@ -107,7 +107,8 @@ The reference has a second operating point with no current.
 XSU pulls pb down while su is high.
 su follows VDD through the gate capacitance of XSC while VDD rises, and XSP holds it there by leakage; once the reference runs, XSD, a copy of XR1, pulls su to ground and XSU turns off.
 No current flows in the start-up once the reference runs.
-The row startup holds the supply current after VDD ramps from 0 V within 5 % of the operating point, for ramps of 10 us and 1 ms at every corner and both supplies.
+The row startup compares the supply current after VDD ramps from 0 V with that of a copy started from its operating point, for ramps of 10 us and 1 ms at every corner and both supplies, against a window of 5 %.
+It is a stretch row while the comparator has no layout, because a binding row on a cell without layout can't pass, and it reads 0 % at every point of the run of section 1.3.
 Without XSU the same bench reads -98.3 % at tt and 1.2 V (``tests/test_comparator.py``), so the reference does not start by leakage alone.
 
 3 Sizing
