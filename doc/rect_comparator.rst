@@ -131,7 +131,7 @@ The slowest case is ss_cold, where rhigh is largest and the steered current smal
 The input pair's large gate area adds a further lag, because the tail node must follow the input before branch 2 responds.
 Section 7 compares the rising delay with a hand estimate.
 
-The plan's budget of 0.5 us is not met at ss_cold, where the rising delay approaches 0.75 us against the limit of 1 us (section 5).
+The plan's budget of 0.5 us is not met at ss_cold, where the rising delay reaches 0.764 us against the limit of 1 us (section 5).
 More current would break the current allotment at ff_hot, and a smaller input pair or load mirror would raise the offset, so the sizing keeps margin to both limits instead of meeting both budgets.
 
 3.3 Offset
@@ -140,7 +140,7 @@ More current would break the current allotment at ff_hot, and a smaller input pa
 The systematic offset is below the 20 uV resolution of the offset bench at every corner and supply, because the first stage is balanced by its cascoded mirror and the clamp is off at the trip point.
 The random offset comes from the input pair, the load mirror and the folding sources, in that order of area and in the reverse order of their share.
 The load mirror's share is reduced by the branch current, about a quarter of the tail current, and by its length of 4 um.
-Its gate-drain capacitance loads n1 when n1 sits near ground, but doubling its L from 2 um to 4 um slowed the rising edge at ss_cold and 1.2 V only from 0.72 us to 0.76 us in a scratch run (2026-12-20, not kept), while the 3-sigma offset of 40 samples fell from 8.4 mV to 5.8 mV at ss_cold and 1.2 V.
+Its gate-drain capacitance loads n1 when n1 sits near ground, but doubling its L from 2 um to 4 um slowed the rising edge at ss_cold and 1.2 V only from 0.722 us to 0.764 us, while the lower end of mean and 3 sigma there moved from -8.92 mV to -6.00 mV (the signoff runs on commits a681849 and db7756c).
 The 3-sigma offset of section 5 lies inside the limit of 10 mV for mean and 3 sigma together and near the plan's budget of 6 mV.
 Section 7 compares the sigma with a Pelgrom estimate.
 
