@@ -95,6 +95,23 @@ comparator-datasheet: build
 	signoff run signoff/rectifier.toml 2>&1 | tee build/signoff/rectifier.out
 	$(BIN)/python doc/rect_comparator/generate.py
 
+# ----------------------------------------------------------------------------
+# Random records that once broke the kit deck or the drawing
+# ----------------------------------------------------------------------------
+
+CASES := tests/cases/random
+
+# every cell of the configuration's library must draw; refused records are named
+.PHONY: cases
+cases: setup
+	rm -rf build/cases
+	$(BIN)/mekal build $(CASES)/records.toml --out build/cases --keep-going
+	cells=$$($(BIN)/python -c 'import sys, tomllib; print(" ".join(tomllib.load(open(sys.argv[1], "rb"))["library"]["cells"]))' $(CASES)/signoff.toml) || exit 1; \
+	for cell in $$cells; do \
+	    [ -f build/cases/gds/$$cell.gds ] || { echo "cases: record $$cell did not draw"; exit 1; }; \
+	done
+	signoff run $(CASES)/signoff.toml --only drc,lvs
+
 pending:
 	@cat signoff/pending
 

@@ -71,7 +71,7 @@ class Canvas:
         value = tech.rule(least)
         if wide_rule is not None:
             widths = [min(b[2] - b[0], b[3] - b[1]) for b in (first, second)]
-            if max(widths) > wide:
+            if max(widths) > wide + 1e-9:
                 value = tech.rule(wide_rule)
         return value
 

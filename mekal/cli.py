@@ -15,16 +15,24 @@ from mekal.verify.check import CHECKS, check_cell, flags_of
 from mekal.verify.ring import RingCheckError, check_ring
 
 
-def build(path, out):
-    """Write every GDS and netlist of a sweep; nothing is written on an error."""
-    records = sweep.load(path)
+def build(path, out, refused=None):
+    """Write every GDS and netlist of a sweep; nothing is written on an error.
+
+    Given a list as refused, a record that its check or its drawing refuses
+    is left out and its (name, message) pair appended there, and the other
+    records are written.
+    """
+    records = sweep.load(path, refused)
     views = []
     for kind, record in records:
         module = sweep.KINDS[kind][1]
         try:
             canvas = module.generate(record)
         except (RuleError, ShortError) as error:
-            raise sweep.SweepError(f"{path}: record {record.name}: {error}") from None
+            if refused is None:
+                raise sweep.SweepError(f"{path}: record {record.name}: {error}") from None
+            refused.append((record.name, str(error)))
+            continue
         views.append((record.name, canvas, module.netlist(record)))
     for name, canvas, text in views:
         if canvas is not None:
@@ -39,6 +47,8 @@ def main(argv=None):
     command = commands.add_parser("build", help="write every GDS and netlist of a sweep file")
     command.add_argument("sweep")
     command.add_argument("--out", default="build")
+    command.add_argument("--keep-going", action="store_true",
+                         help="write the records that draw and name each refused one")
     command = commands.add_parser("list", help="print the record names of a sweep file")
     command.add_argument("sweep")
     command.add_argument("--kind", help="only the records of this generator")
@@ -69,7 +79,10 @@ def main(argv=None):
 
     try:
         if arguments.command == "build":
-            names = build(arguments.sweep, arguments.out)
+            refused = [] if arguments.keep_going else None
+            names = build(arguments.sweep, arguments.out, refused)
+            for name, message in refused or []:
+                print(f"mekal: refused record {name}: {message}")
             print(f"mekal: wrote {len(names)} cells of {arguments.sweep} to {arguments.out}")
         elif arguments.command == "ring-check":
             failures = check_ring(arguments.gds, arguments.cell)

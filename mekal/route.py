@@ -64,7 +64,8 @@ def crossing_end(grid):
 def wire_width(layer, current_ma):
     """Width of a Metal2 or Metal3 wire: the density limit and the crossing's cuts."""
     side, _ = crossing_side(current_ma)
-    return max(tech.line_width(layer, current_ma), side, mos.track_width())
+    return tech.centred_width(max(tech.line_width(layer, current_ma), side,
+                                  mos.track_width()))
 
 
 def lengthen(low, high, width):

@@ -28,11 +28,13 @@ def line_of(text, name, occurrence=1):
     return text.count("\n", 0, match.start()) + 1
 
 
-def load(path):
+def load(path, refused=None):
     """Records of a sweep file, in file order, as (kind, record) pairs.
 
     Every record is validated before any is returned, so a bad one stops
-    the build before a view is written.
+    the build before a view is written. Given a list as refused, a record
+    that its record check refuses is left out and its (name, message) pair
+    appended there instead; a garbled record still stops the load.
     """
     try:
         with open(path, "rb") as stream:
@@ -71,13 +73,16 @@ def load(path):
             if unknown:
                 raise SweepError(f"{path}:{line}: record {name}: unknown parameter "
                                  f"{', '.join(unknown)}")
+            names.add(name)
             try:
                 record = record_class(**entry)
             except tech.RuleError as error:
-                raise SweepError(f"{path}:{line}: record {name}: {error}") from None
+                if refused is None:
+                    raise SweepError(f"{path}:{line}: record {name}: {error}") from None
+                refused.append((name, str(error)))
+                continue
             except TypeError as error:
                 raise SweepError(f"{path}:{line}: record {name}: {error}") from None
-            names.add(name)
             records.append((kind, record))
     return records
 

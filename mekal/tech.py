@@ -188,6 +188,15 @@ def snap_up(value):
     return round(math.ceil(steps) * GRID, 4)
 
 
+def centred_width(value):
+    """Round a width up to a whole number of 10 nm.
+
+    A wire drawn about a centre on the grid then has both edges on the grid,
+    so neither edge is rounded on its own and the pitch to a neighbour holds.
+    """
+    return snap_up(2 * snap_up(value / 2))
+
+
 def check_count(name, value):
     """A count parameter must be a whole number."""
     if isinstance(value, bool) or not isinstance(value, int):

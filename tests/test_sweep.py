@@ -204,6 +204,44 @@ def test_draw_failure_writes_nothing(tmp_path, capsys, monkeypatch):
 
 
 # ----------------------------------------------------------------------------
+# A build that keeps going past refused records
+# ----------------------------------------------------------------------------
+
+
+def test_keep_going_writes_the_other_records(tmp_path, capsys):
+    out = tmp_path / "out"
+    code, printed, err = run(capsys, "build", case("rule_broken.toml"), "--out", out,
+                             "--keep-going")
+    assert code == 0, err
+    assert "mekal: refused record case_short_l: l: 0.445" in printed, printed
+    assert set(snapshot(out)) == {f"{view}/case_good_{when}.{view}"
+                                  for view in ("gds", "spice") for when in ("before", "after")}
+
+
+def test_keep_going_names_a_draw_failure(tmp_path, capsys, monkeypatch):
+    def refuse(record):
+        raise RuleError("inner_w: refused while drawing")
+
+    monkeypatch.setattr(guard_ring, "generate", refuse)
+    out = tmp_path / "out"
+    code, printed, _ = run(capsys, "build", case("build_small.toml"), "--out", out,
+                           "--keep-going")
+    assert code == 0
+    assert "refused record case_ring_sub: inner_w: refused while drawing" in printed
+    assert set(snapshot(out)) == {"gds/case_pair_n.gds", "spice/case_pair_n.spice"}
+
+
+@pytest.mark.parametrize("name", ["garbled.toml", "unknown_parameter.toml",
+                                  "duplicate_name.toml"])
+def test_keep_going_stops_on_a_bad_file(tmp_path, capsys, name):
+    out = tmp_path / "out"
+    code, _, err = run(capsys, "build", case(name), "--out", out, "--keep-going")
+    assert code == 1
+    assert str(case(name)) in err
+    assert not out.exists() or not any(out.iterdir())
+
+
+# ----------------------------------------------------------------------------
 # Sign-off cell list
 # ----------------------------------------------------------------------------
 

@@ -10,6 +10,7 @@ import tomllib
 import pytest
 
 from mekal import sweep, tech
+from mekal.devices import mos
 from mekal.measure import ron, spice
 from mekal.primitives import switch
 from mekal.primitives.switch import Switch
@@ -72,7 +73,8 @@ def test_predicted_drop_in_window(switch_record):
 def test_metal_follows_current(switch_record):
     sizing = switch_record.sizing
     peak = switch_record.peak_ma()
-    assert sizing.track_w == tech.line_width("Metal2", peak)
+    assert sizing.track_w == tech.centred_width(tech.line_width("Metal2", peak))
+    assert sizing.finger_w >= mos.least_w_for_tracks(2, sizing.track_w) - 1e-9
     strip = peak if sizing.fingers == 1 else 2 * peak / sizing.fingers
     assert strip <= tech.LINE_MAX_MA["Metal1"][0] + 1e-9
 

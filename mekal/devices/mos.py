@@ -41,17 +41,44 @@ def track_width():
     return tech.snap_up(tech.rule("V1.a") + 2 * tech.rule("Mn.c"))
 
 
+def track_space_rule(width):
+    """Rule of the Metal2 space beside a track of a width, Mn.e past its width."""
+    return "Mn.e" if width > tech.CONDUCTORS["Metal2"][2] + 1e-9 else "Mn.b"
+
+
+def track_space(width):
+    return tech.rule(track_space_rule(width))
+
+
 def track_pitch(width=None):
     """Pitch of Metal2 tracks of a width, the least by default."""
-    width = width or track_width()
-    space = tech.rule("Mn.e") if width > tech.CONDUCTORS["Metal2"][2] else tech.rule("Mn.b")
-    return tech.snap_up(width + space)
+    width = tech.centred_width(width or track_width())
+    return tech.snap_up(width + track_space(width))
+
+
+def bar_reach():
+    """Activ edge to the near edge of a gate bar's Metal2 track."""
+    return tech.snap(bar_gap() + bar_height() / 2 - track_width() / 2)
 
 
 def least_w_for_tracks(count, width=None):
-    """Finger width that holds count Metal2 tracks over the Activ."""
-    via_span = (count - 1) * track_pitch(width) + tech.rule("V1.a")
-    return tech.snap_up(via_span + 2 * tech.rule("V1.c1"))
+    """Finger width that holds count Metal2 tracks over the Activ.
+
+    The Via1 cuts need their Metal1 endcap inside the strip, and a track
+    wider than its cut overhangs the Activ, so the outer tracks must also
+    keep their space from the gate bars' tracks above and below the row.
+    """
+    width = tech.centred_width(width or track_width())
+    span = (count - 1) * track_pitch(width)
+    cuts = span + tech.rule("V1.a") + 2 * tech.rule("V1.c1")
+    tracks = span + width + 2 * (track_space(width) - bar_reach())
+    return tech.snap_up(max(cuts, tracks))
+
+
+def track_rules(width=None):
+    """Rules that set the least finger width under tracks of a width, for messages."""
+    width = tech.centred_width(width or track_width())
+    return f"Mn.a, {track_space_rule(width)}, V1.c1"
 
 
 def least_l(model):
@@ -72,7 +99,7 @@ def check_size(model, w, l, tracks, track_w=None):
     if w < need - 1e-9:
         raise tech.RuleError(
             f"w: {w} um can't hold {tracks} Metal2 tracks over the fingers "
-            f"(Mn.a, Mn.b, V1.c1); the least is {need} um")
+            f"({track_rules(track_w)}); the least is {need} um")
 
 
 # ----------------------------------------------------------------------------
@@ -181,24 +208,22 @@ def draw_row(canvas, spec, x0, y0):
     track_y = {}
     track_span = {}
     if spec.tracks:
-        width = spec.track_w or track_width()
+        width = tech.centred_width(spec.track_w or track_width())
         pitch = track_pitch(width)
         span = (len(spec.tracks) - 1) * pitch
         least = least_w_for_tracks(len(spec.tracks), width)
         if w < least - 1e-6:
             raise tech.RuleError(
                 f"w: {w} um holds fewer than {len(spec.tracks)} Metal2 tracks "
-                f"(Mn.a, Mn.b, V1.c1); use w >= {least}")
+                f"({track_rules(width)}); use w >= {least}")
         first = tech.snap(y0 + w / 2 - span / 2)
         half = width / 2
-        cut = tech.rule("V1.a")
         for index, net in enumerate(spec.tracks):
             yc = tech.snap(first + index * pitch)
-            xs = [xc for n, xc in zip(spec.strips, strip_x) if n == net]
-            for xc in xs:
-                via.draw_cuts(canvas, "Metal1", xc, yc, 1, 1)
-            x1, x2 = stretch(min(xs) - cut / 2 - tech.rule("Mn.c1"),
-                             max(xs) + cut / 2 + tech.rule("Mn.c1"), "Mn.d", width)
+            cuts = via.bounds([("Via1", via.draw_cuts(canvas, "Metal1", xc, yc, 1, 1))
+                               for n, xc in zip(spec.strips, strip_x) if n == net])
+            x1, x2 = stretch(cuts[0] - tech.rule("Mn.c1"), cuts[2] + tech.rule("Mn.c1"),
+                             "Mn.d", width)
             box = canvas.box("Metal2", x1, yc - half, x2, yc + half, net=net, check=True)
             track_y[net] = yc
             track_span[net] = (box[0], box[2])
@@ -221,15 +246,18 @@ def draw_row(canvas, spec, x0, y0):
         box = (members[0][0], where[0], members[-1][1], where[1])
         canvas.box("GatPoly", *box, net=net)
         canvas.box("Metal1", *box, net=net)
+        # The track's ends are taken from the drawn cuts: a finger of an odd
+        # number of grid steps has its centre between two grid points.
+        cuts = []
         for x1, x2 in members:
             xc = (x1 + x2) / 2
             via.draw_cuts(canvas, "GatPoly", xc, (where[0] + where[1]) / 2, 1, 1)
-            via.draw_cuts(canvas, "Metal1", xc, (where[0] + where[1]) / 2, 1, 1)
+            cuts.append(("Via1", via.draw_cuts(canvas, "Metal1", xc,
+                                               (where[0] + where[1]) / 2, 1, 1)))
+        cuts = via.bounds(cuts)
         half = track_width() / 2
         yc = (where[0] + where[1]) / 2
-        end = tech.rule("V1.a") / 2 + tech.rule("Mn.c1")
-        centres = [(x1 + x2) / 2 for x1, x2 in members]
-        x1, x2 = stretch(min(centres) - end, max(centres) + end, "Mn.d")
+        x1, x2 = stretch(cuts[0] - tech.rule("Mn.c1"), cuts[2] + tech.rule("Mn.c1"), "Mn.d")
         bar_track[net] = canvas.box("Metal2", x1, yc - half, x2, yc + half, net=net,
                                     check=True)
         bars[net] = box

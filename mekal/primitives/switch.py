@@ -137,7 +137,7 @@ def size(record, table=None):
     fingers = max(1, round(width / table.finger_w))
     if peak > strip_limit:
         fingers = max(fingers, 2, math.ceil(2 * peak / strip_limit))
-    track_w = tech.line_width("Metal2", peak)
+    track_w = tech.centred_width(tech.line_width("Metal2", peak))
     least_finger = max(mos.least_w_for_tracks(len(TRACKS), track_w),
                        tech.DEVICE_MIN_W[record.model])
     if width / fingers < least_finger:
@@ -152,7 +152,8 @@ def size(record, table=None):
         raise tech.RuleError(
             f"current_ma: {peak:g} mA puts {strip_ma:.3f} mA on a strip's Metal1, over "
             f"its {strip_limit} mA; the window's {width:.2f} um holds only {fingers} "
-            f"finger{'s' if fingers > 1 else ''} of at least {least_finger} um")
+            f"finger{'s' if fingers > 1 else ''} of at least {least_finger} um, the least "
+            f"that holds the two Metal2 tracks of the path current")
     if contacts(finger_w) < via.cuts_for_current("Cont", strip_ma):
         raise tech.RuleError(
             f"current_ma: a strip of {finger_w} um holds {contacts(finger_w)} contacts, "
