@@ -424,8 +424,8 @@ The findings are listed in the table below.
      - Of 150 random legal records, 12 break the kit's DRC deck (M2.c1, TV1.b) and 5 switch records stop the drawing with a Metal2 short.
      - high
      - Mend the generators so that each record is drawn clean or refused with its parameter named.
-     - The 17 records kept as cases, each drawn clean or refused, or listed as a miss.
-     - open (the next repair of the generators)
+     - The 17 records kept as cases in ``tests/cases/random/records.toml``, each drawn clean or refused (``tests/test_cases_random.py``, ``make cases``).
+     - the 13 records of the pair, ring, mirror and switch generators mended (section 5.4); the four cap records with the cap array (P4)
    * - P6
      - The mirror's centroid is stated and not checked, a test repeats a row that ``signoff`` judges, and the documents call built parts unbuilt.
      - low
@@ -483,7 +483,25 @@ The row switch_drop_bounds now holds the window at -40 C and 125 C for each proc
 It reads 75.69 mV (ff, -40 C, 3.3 V) to 167.10 mV (ss, 125 C, 3.3 V), inside the window of 50 mV to 250 mV.
 The datasheet lists every value of it by corner, temperature and supply.
 
-5.4 P6 Checks and documents
+5.4 P5 Records that break the kit deck or stop the drawing
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The 17 records of the review's random draw are kept in ``tests/cases/random/records.toml``, each with the outcome that ``tests/test_cases_random.py`` holds it to.
+``make cases`` builds them with ``mekal build --keep-going``, which writes the records that draw and names each refused one, and runs ``signoff run tests/cases/random/signoff.toml --only drc,lvs`` on the drawn cells.
+
+The eight M2.c1 records of the pair, ring and mirror generators had gate lengths of an odd count of 5 nm steps.
+Each finger's centre then fell between grid points, the Via1 cut was rounded one way and the end of the gate bar's Metal2 track the other, and 45 nm of endcap were left.
+The track ends are now taken from the cuts as drawn, plus Mn.c1, for the bar tracks and the strip tracks alike.
+Three switch records had Metal2 tracks of an odd count of 5 nm steps, whose two edges were rounded apart and left 0.235 um where 0.24 um is needed.
+Track widths now round up to a whole count of 10 nm (``tech.centred_width``) in the switch, the rows and the router.
+switch_109 laid its G track onto B, because the least finger width counted the Via1 cuts but not the space from a wide track to the gate bar's track (Mn.e); that space now enters the least width, and the record draws 158 fingers of 5.585 um.
+switch_105 is refused with ``current_ma`` named, because no row of fingers wide enough for its 2.48 um tracks keeps each strip's Metal1 within 0.36 mA.
+
+All 12 other records of these generators now pass DRC and LVS, and the GDS of the sweep's 31 cells of that time was unchanged by the mends (XOR empty on every layer).
+``tests/test_row_tracks.py`` holds each mended rule at its limit.
+Five of the mended records take paths that the sweep had not, and were added to it as pair_p_quad_odd, ring_sub_pmos_odd, mirror_p_inter, switch_p_round and switch_p_tracks.
+
+5.5 P6 Checks and documents
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 ``mekal check --mirror`` finds the input and output devices of the mirror row by the drain of each finger, because the input cascode joins X1 to IN and the output cascode joins X2 to OUT.
