@@ -6,9 +6,10 @@ import os
 from collections import Counter
 from fractions import Fraction
 
+import klayout.db as db
 import pytest
 
-from mekal import place, tech
+from mekal import place, sweep, tech
 from mekal.devices import mim
 from mekal.measure import spice
 from mekal.primitives import cap_array
@@ -16,6 +17,9 @@ from mekal.primitives.cap_array import CapArray
 
 ROOT  = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "benches", "caps", "caps.sp")
+
+CUT_CASES = [record for _, record in
+             sweep.load(os.path.join(ROOT, "tests", "cases", "caps_tv1b.toml"))]
 
 
 def record(**changes):
@@ -162,6 +166,49 @@ def test_least_unit_holds_one_cut_inside_mim_d():
     half = tech.rule("TV1.a") / 2
     assert centre - half >= tech.rule("MIM.d") - 1e-9
     assert 1.145 - centre - half >= tech.rule("MIM.d") - 1e-9
+
+
+# ----------------------------------------------------------------------------
+# TopVia1 cuts of a unit
+# ----------------------------------------------------------------------------
+
+
+def cut_gaps(centres):
+    return [round(b - a - tech.rule("TV1.a"), 4) for a, b in zip(centres, centres[1:])]
+
+
+def test_cuts_keep_tv1b_and_mim_d_at_every_length():
+    # every grid length from MIM.a to past the point where the cuts spread
+    half = tech.rule("TV1.a") / 2
+    for steps in range(228, 3800):
+        length = round(steps * tech.GRID, 4)
+        centres = mim.cut_centres(length)
+        assert min(cut_gaps(centres), default=1.0) >= tech.rule("TV1.b") - 1e-9, length
+        assert centres[0] - half >= tech.rule("MIM.d") - 1e-9, length
+        assert length - centres[-1] - half >= tech.rule("MIM.d") - 1e-9, length
+        assert all(abs(c / tech.GRID - round(c / tech.GRID)) < 1e-6 for c in centres), length
+
+
+def test_second_cut_exactly_at_its_limit():
+    # 2 x (0.36 + 0.21) + 0.84 = 1.98 um holds two cuts with no slack, one step less holds one
+    assert mim.cut_centres(1.98) == [0.57, 1.41]
+    assert mim.cut_centres(1.975) == [0.985]
+
+
+def test_odd_step_cut_row_keeps_tv1b():
+    # 6.835 um leaves an odd count of steps of slack; rounding each centre on
+    # its own from 0.8975 um once put some cuts 0.415 um apart
+    assert cut_gaps(mim.cut_centres(6.835)) == [tech.rule("TV1.b")] * 6
+    assert mim.cut_centres(6.835)[0] == 0.895
+
+
+@pytest.mark.parametrize("case", CUT_CASES, ids=[case.name for case in CUT_CASES])
+def test_cut_cases_keep_tv1b_in_the_drawing(case, written_gds):
+    layout = written_gds(case)
+    layer = layout.find_layer(*tech.LAYERS["TopVia1"])
+    cuts = db.Region(layout.top_cell().begin_shapes_rec(layer))
+    assert cuts.count() > 0
+    assert cuts.space_check(round(tech.rule("TV1.b") / layout.dbu)).count() == 0
 
 
 # ----------------------------------------------------------------------------

@@ -42,20 +42,23 @@ def capacitance_ff(w, l):
 
 def cut_centres(length):
     """Centres of the TopVia1 cuts along one side of a unit."""
-    side = tech.rule("TV1.a")
-    inset = tech.rule("MIM.d") + side / 2
-    fit = int((length - 2 * tech.rule("MIM.d") + tech.rule("TV1.b")) /
-              (side + tech.rule("TV1.b")) + 1e-9)
+    # Work in whole grid steps and round the first centre alone. Rounding
+    # each centre on its own, from a first one half a step off the grid,
+    # left some cuts one step under TV1.b.
+    steps = round(length / tech.GRID)
+    side = round(tech.rule("TV1.a") / tech.GRID)
+    space = round(tech.rule("TV1.b") / tech.GRID)
+    inset = round(tech.rule("MIM.d") / tech.GRID) + side // 2
+    fit = (steps - 2 * inset + side + space) // (side + space)
     count = max(1, min(fit, CUTS_MOST))
     if count == 1:
-        return [tech.snap(length / 2)]
-    if fit <= CUTS_MOST:
-        pitch = side + tech.rule("TV1.b")
-        first = (length - (count - 1) * pitch) / 2
+        pitch = 0
+    elif fit <= CUTS_MOST:
+        pitch = side + space
     else:
-        pitch = (length - 2 * inset) / (count - 1)
-        first = inset
-    return [tech.snap(first + index * pitch) for index in range(count)]
+        pitch = (steps - 2 * inset) // (count - 1)
+    first = (steps - (count - 1) * pitch) // 2
+    return [round((first + index * pitch) * tech.GRID, 4) for index in range(count)]
 
 
 def plate_box(w, l):
@@ -66,9 +69,11 @@ def plate_box(w, l):
     y1, y2 = ys[0] - half, ys[-1] + half
     least = tech.rule("TM1.a")
     if x2 - x1 < least:
-        x1, x2 = w / 2 - least / 2, w / 2 + least / 2
+        x1 = tech.snap((w - least) / 2)
+        x2 = x1 + least
     if y2 - y1 < least:
-        y1, y2 = l / 2 - least / 2, l / 2 + least / 2
+        y1 = tech.snap((l - least) / 2)
+        y2 = y1 + least
     return (tech.snap(x1), tech.snap(y1), tech.snap(x2), tech.snap(y2))
 
 
