@@ -532,7 +532,7 @@ The reference record is shown in the figure below.
 ^^^^^^^^^^
 
 The array holds groups of cap_cmim units of one size, each a MIM box of w by l between a Metal5 bottom plate and a TopMetal1 top plate.
-The active units fill the squarest grid of exactly their total count, with no more rows than columns.
+The active units fill the squarest grid of exactly their total count, with no more columns than rows.
 Units are given to the groups in pairs that mirror each other through the centre of the array, nearest the centre first.
 The centroid of each group therefore lies on the centre of the array.
 Equal groups come out as a checkerboard.
@@ -541,12 +541,27 @@ One ring of dummy units, with both plates on BOT, surrounds the active grid.
 ``make check`` reads the written GDS of each record and holds the unit centroid of each group on the centre within one grid step (5 nm).
 
 The bottom plates are one Metal5 sheet on BOT.
-Each unit's top plate runs on TopMetal1 into the gap on its right, down a TopVia1 to a Metal5 island cut out of the sheet, and down a Via4 to its group's Metal4 track.
-Each active row carries one Metal4 track per group under the sheet, between two Metal4 shields on BOT.
-The tracks are all of one length, and each drops through a Via3 to its group's Metal3 spine in the left dummy column, where the port TOPn is labelled at the foot of the spine.
-The shields are tied to the sheet beside the right dummy column.
+Each unit's top plate runs on TopMetal1 into the gap on its right and down a TopVia1 to a Metal5 island in a hole of the sheet.
+The island spans every track of its row, and a Via4 joins it to the unit's own Metal4 track under the sheet.
+Each active row thus carries one track for each column, and each track lies between two Metal4 shields on BOT.
+The tracks and shields of a row are spread evenly over the height of the unit, at least 0.41 um apart from centre to centre, because the capacitance of a track to its shields falls as they move apart.
+The spread is limited so that an island runs no more than 10 um along the sheet, where its hole needs only the space of Mn.e.
+An island of a grid with more than 12 columns runs further and keeps the space of Mn.f.
+Every track runs from the far side of the last hole of its row, out past the left edge of the sheet, to its group's Metal3 spine.
+The port TOPn is labelled at the foot of the spine.
+The spines stand at least 8 um clear of every shape on BOT.
+A mesh of TopMetal1 lines on BOT runs between every two units, at TM1.b from the plates on both sides, and is joined to the sheet through a TopVia1 where two lines cross.
+The shields are tied to the sheet in the right dummy column.
 BOT reaches Metal3 through a via stack in the bottom dummy row, where it is labelled.
-The pitch of the units follows from MIM.b, MIM.c, MIM.e and TM1.b.
+The pitch of the units follows from MIM.b, MIM.c, MIM.e, TM1.a and TM1.b, and from the tracks of a row.
+
+Every active unit therefore sees the same wiring to BOT.
+It has one track of the full length of the row between two shields, one island across the tracks of its row, and the mesh at the same space on all four sides of its plate.
+The wiring of a group grows with its unit count, so it does not change the ratio of two groups.
+A track shared by the units of one group in a row would give a small group as much wiring as a large one.
+Without the mesh, the plate of a unit at the edge of the grid would face a dummy on BOT, while the plate of a unit inside the grid faces the plates of other groups.
+The extraction looks 8 um to the side of a shape, so a spine nearer the sheet would add wiring to BOT that does not depend on the unit count.
+Each unit's wiring adds to its capacitance from TOPn to BOT, and the extracted tables of section 5.6 give its size.
 
 5.2 Parameters
 ^^^^^^^^^^^^^^
@@ -599,6 +614,7 @@ The ports are listed in the table below in the order of the subcircuit.
 ^^^^^^^^^
 
 The sweep holds the least unit that MIM.a and MIM.f allow (caps_least), the largest that MIM.g allows (caps_largest), groups of unequal count with an odd group on the centre unit (caps_1_8), four groups (caps_quad and caps_64) and the reference record caps_ref.
+It also holds one group of long units on a grid of more rows than columns (caps_long), whose row of cuts leaves an odd count of grid steps over, to be shared on both ends.
 Its records are listed in the table below.
 
 .. include:: primitives/cap_array_sweep.rst
@@ -618,11 +634,18 @@ Its bench (``benches/caps/caps.sp``) drives BOT with a small-signal source at 1 
 The figures c1_ff and c2_ff are the capacitances from TOP1 and from TOP2 to BOT.
 The figure of the row, ratio_error_pct, is c1_ff divided by c2_ff, less 1, in percent.
 The capacitance from a top plate to the substrate or to the other top plate carries no current in this set-up and does not enter the ratio.
-The row is listed in the table below with its value at each corner.
+
+The 1:8 record caps_1_8 is held to the binding row cap_ratio_unequal.
+Its bench (``benches/caps/caps_unequal.sp``) reads both groups in the same way, and its ratio_error_pct is c2_ff divided by c1_ff and by 8, less 1, in percent.
+The record caps_quad, four groups of 4 units, is held to the project's row caps_quad_ratio.
+Its bench (``benches/caps/caps_quad.sp``) reads the four groups in the same way and gives as worst_error_pct the difference of the group furthest from the mean of the four, in percent of that mean and with its sign.
+The sense of both figures is checked on the schematic by ``tests/test_cap_array.py``, where one unit of a group made longer must read a positive error of the size that the area and perimeter figures give.
+
+The rows are listed in the table below with their values at each corner.
 
 .. include:: primitives/cap_array_spec.rst
 
-The capacitances that the bench read at each corner are listed in the table below.
+The capacitances that the bench of caps_ref read at each corner are listed in the table below.
 
 .. include:: primitives/cap_array_bench.rst
 
@@ -631,6 +654,10 @@ The wiring capacitances, with the count of units between the same two nets, are 
 The substrate is the node that extraction leaves untied.
 
 .. include:: primitives/cap_array_extracted.rst
+
+The extracted netlist of caps_1_8 is listed in the same way in the table below, with its one unit of TOP1 and eight of TOP2.
+
+.. include:: primitives/cap_array_unequal_extracted.rst
 
 5.7 Layout
 ^^^^^^^^^^

@@ -120,6 +120,7 @@ RULES = {
     "Mn.d":    0.144,
     "Mn.e":    0.24,
     "Mn.f":    0.60,
+    "Mn.f.run": 10.0,      # parallel run past which Mn.f holds
     # Via1
     "V1.a":    0.19,
     "V1.b":    0.22,

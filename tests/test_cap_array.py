@@ -15,8 +15,10 @@ from mekal.measure import spice
 from mekal.primitives import cap_array
 from mekal.primitives.cap_array import CapArray
 
-ROOT  = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BENCH = os.path.join(ROOT, "benches", "caps", "caps.sp")
+ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCH   = os.path.join(ROOT, "benches", "caps", "caps.sp")
+UNEQUAL = os.path.join(ROOT, "benches", "caps", "caps_unequal.sp")
+QUAD    = os.path.join(ROOT, "benches", "caps", "caps_quad.sp")
 
 CUT_CASES = [record for _, record in
              sweep.load(os.path.join(ROOT, "tests", "cases", "caps_tv1b.toml"))]
@@ -118,6 +120,11 @@ def test_odd_group_takes_the_centre():
     assert place.centroid_grid([8, 1], 3, 3)[1][1] == 1
 
 
+@pytest.mark.parametrize("groups, shape", [([12], (4, 3)), ([11, 2], (13, 1)), ([8, 8], (4, 4))])
+def test_grid_stands_upright(groups, shape):
+    assert record(groups=groups).shape() == shape
+
+
 # ----------------------------------------------------------------------------
 # Views
 # ----------------------------------------------------------------------------
@@ -166,6 +173,70 @@ def test_least_unit_holds_one_cut_inside_mim_d():
     half = tech.rule("TV1.a") / 2
     assert centre - half >= tech.rule("MIM.d") - 1e-9
     assert 1.145 - centre - half >= tech.rule("MIM.d") - 1e-9
+
+
+# ----------------------------------------------------------------------------
+# Wiring to BOT: the same for every unit
+# ----------------------------------------------------------------------------
+
+
+def shapes_of(canvas, layer, wanted):
+    return [box for box, net in canvas.conductors[layer] if wanted(net)]
+
+
+def region(boxes):
+    scale = 1 / tech.DBU
+    found = db.Region()
+    for box in boxes:
+        found.insert(db.Box(*[round(value * scale) for value in box]))
+    return found.merged()
+
+
+def test_one_track_for_each_unit_all_ending_together(caps_record):
+    canvas = cap_array.generate(caps_record)
+    tracks = [(box, net) for box, net in canvas.conductors["Metal4"] if net != "BOT"]
+    counts = Counter(net for _, net in tracks)
+    assert counts == {f"TOP{g + 1}": count for g, count in enumerate(caps_record.groups)}
+    assert len({box[2] for box, _ in tracks}) == 1
+    for net in counts:
+        assert len({box[0] for box, other in tracks if other == net}) == 1
+
+
+def test_spines_stand_clear_of_every_bot_shape(caps_record):
+    canvas = cap_array.generate(caps_record)
+    spines = region(shapes_of(canvas, "Metal3", lambda net: net != "BOT"))
+    assert spines.count() == len(caps_record.groups)
+    clearance = round(cap_array.SPINE_CLEARANCE / tech.DBU)
+    for layer in ("Metal3", "Metal4", "Metal5", "TopMetal1"):
+        bottom = region(shapes_of(canvas, layer, lambda net: net == "BOT"))
+        assert spines.separation_check(bottom, clearance).count() == 0, layer
+
+
+def test_every_unit_faces_the_mesh_on_each_side(caps_record):
+    canvas = cap_array.generate(caps_record)
+    plates = shapes_of(canvas, "TopMetal1", lambda net: net != "BOT")
+    bottom = region(shapes_of(canvas, "TopMetal1", lambda net: net == "BOT"))
+    every = region(box for box, _ in canvas.conductors["TopMetal1"])
+    space, step = tech.rule("TM1.b"), tech.GRID
+    assert len(plates) == sum(caps_record.groups)
+    for x1, y1, x2, y2 in plates:
+        for clear, facing in (((x2, y1, x2 + space, y2), (x2 + space, y1, x2 + space + step, y2)),
+                              ((x1 - space, y1, x1, y2), (x1 - space - step, y1, x1 - space, y2)),
+                              ((x1, y2, x2, y2 + space), (x1, y2 + space, x2, y2 + space + step)),
+                              ((x1, y1 - space, x2, y1), (x1, y1 - space - step, x2, y1 - space))):
+            assert (region([clear]) & every).is_empty()
+            assert (region([facing]) - bottom).is_empty()
+
+
+@pytest.mark.parametrize("groups, gap", [([72, 72], "Mn.e"), ([84, 85], "Mn.f")])
+def test_island_run_past_mn_f_keeps_mn_f(groups, gap):
+    # 12 columns of tracks at the least step span 9.84 um, 13 columns 10.66 um
+    unit = cap_array.unit_geometry(record(w=1.14, l=1.145, groups=groups))
+    run = unit.island[3] - unit.island[1]
+    assert (run <= tech.rule("Mn.f.run")) == (gap == "Mn.e")
+    assert unit.gap == tech.rule(gap)
+    hole = unit.hole
+    assert unit.island[0] - hole[0] == pytest.approx(tech.rule(gap))
 
 
 # ----------------------------------------------------------------------------
@@ -250,3 +321,60 @@ def test_bench_sense_with_one_short_unit(tmp_path):
     print(f"\nshort unit: ratio_error_pct = {figures['ratio_error_pct']:.4f}, hand {hand:.4f}")
     assert hand == pytest.approx(1.2524, abs=1e-3)
     assert figures["ratio_error_pct"] == pytest.approx(hand, abs=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Sense of the unequal and quad benches, on the schematic
+# ----------------------------------------------------------------------------
+
+
+def sweep_record(name):
+    return next(record for _, record in sweep.load(os.path.join(ROOT, "designs", "primitives",
+                                                              "sweep.toml"))
+                if record.name == name)
+
+
+def resized(netlist, instance, size, new_size):
+    line = f"{instance} cap_cmim {size} m=1"
+    assert netlist.count(line) == 1
+    return netlist.replace(line, f"{instance} cap_cmim {new_size} m=1")
+
+
+def run_deck(path, netlist, folder, names):
+    with open(path) as stream:
+        bench = stream.read()
+    return spice.run_bench(bench, netlist, folder, sections=(("cornerCAP.lib", "cap_typ"),),
+                           names=names)
+
+
+def test_unequal_bench_sense_with_one_long_unit_of_the_larger_group(tmp_path):
+    # one TOP2 unit 4.5 um long: TOP2 is over 8 times TOP1, so the error reads positive
+    netlist = cap_array.netlist(sweep_record("caps_1_8"))
+    netlist = resized(netlist, "XC1_TOP2 TOP2 BOT", "w=4u l=4u", "w=4u l=4.5u")
+    figures = run_deck(UNEQUAL, netlist, tmp_path / "run", ("c1_ff", "c2_ff", "ratio_error_pct"))
+    unit = mim.capacitance_ff(4.0, 4.0)
+    hand = ((7 * unit + mim.capacitance_ff(4.0, 4.5)) / unit / 8 - 1) * 100
+    print(f"\nlong TOP2 unit: ratio_error_pct = {figures['ratio_error_pct']:.4f}, hand {hand:.4f}")
+    assert hand == pytest.approx(1.5422, abs=1e-3)
+    assert figures["ratio_error_pct"] == pytest.approx(hand, abs=0.01)
+
+
+QUAD_FIGURES = ("c1_ff", "c2_ff", "c3_ff", "c4_ff", "worst_error_pct")
+
+
+@pytest.mark.parametrize("long_l, short_l", [(2.2, 1.9), (2.05, 1.8)])
+def test_quad_bench_picks_the_worst_group_in_both_orders(tmp_path, long_l, short_l):
+    # one TOP2 unit made longer and one TOP4 unit shorter; the larger change is the worst
+    netlist = cap_array.netlist(sweep_record("caps_quad"))
+    netlist = resized(netlist, "XC1_TOP2 TOP2 BOT", "w=3u l=2u", f"w=3u l={long_l:g}u")
+    netlist = resized(netlist, "XC1_TOP4 TOP4 BOT", "w=3u l=2u", f"w=3u l={short_l:g}u")
+    figures = run_deck(QUAD, netlist, tmp_path / "run", QUAD_FIGURES)
+    unit = mim.capacitance_ff(3.0, 2.0)
+    groups = [4 * unit, 3 * unit + mim.capacitance_ff(3.0, long_l), 4 * unit,
+              3 * unit + mim.capacitance_ff(3.0, short_l)]
+    mean = sum(groups) / 4
+    errors = [(group / mean - 1) * 100 for group in groups]
+    hand = max(errors, key=abs)
+    print(f"\nquad: worst_error_pct = {figures['worst_error_pct']:.4f}, hand {hand:.4f}")
+    assert hand == (errors[1] if long_l - 2.0 > 2.0 - short_l else errors[3])
+    assert figures["worst_error_pct"] == pytest.approx(hand, abs=0.01)

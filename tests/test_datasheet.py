@@ -172,3 +172,33 @@ def test_row_without_values_refused_unless_unmeasured(status):
     with pytest.raises(generate.DatasheetError) as caught:
         generate.spec_table("caps_other", records, config, {}, summary_of(status))
     assert "no value of the row cap_ratio_unequal" in str(caught.value)
+
+
+# ----------------------------------------------------------------------------
+# Extracted wiring of a cap array
+# ----------------------------------------------------------------------------
+
+EXTRACTED = ROOT / "tests" / "cases" / "datasheet" / "caps_1_8.spice"
+
+
+def netlist_folder(tmp_path, text):
+    folder = tmp_path / "run"
+    (folder / "netlists").mkdir(parents=True)
+    (folder / "netlists" / "caps_1_8.spice").write_text(text)
+    return folder
+
+
+def test_extracted_wiring_with_unit_counts(tmp_path):
+    table = generate.extracted_table(netlist_folder(tmp_path, EXTRACTED.read_text()), "caps_1_8")
+    found = cells(table)
+    assert rows_of(table) == 6
+    assert found[5:15] == ["Cw0", "BOT", "TOP1", "12.09", "1", "Cw1", "BOT", "TOP2", "96.72", "8"]
+    assert "substrate" in found and "untied_substrate" not in found
+
+
+def test_extracted_wiring_missing_or_garbled_refused(tmp_path):
+    with pytest.raises(generate.DatasheetError, match="caps_1_8.spice is missing"):
+        generate.extracted_table(tmp_path, "caps_1_8")
+    garbled = EXTRACTED.read_text().replace("Cw1 BOT TOP2 9.67237e-14", "Cw1 BOT TOP2 9.67e-14f x")
+    with pytest.raises(generate.DatasheetError, match="can't be read"):
+        generate.extracted_table(netlist_folder(tmp_path, garbled), "caps_1_8")

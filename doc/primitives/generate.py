@@ -546,6 +546,9 @@ def generate(build):
     caps = config.cell("$reference_caps")
     text("cap_array_extracted", f"build/signoff/{RUN_NAME}/netlists/{caps}.spice",
          extracted_table(run.folder, caps))
+    unequal = config.cell("$reference_caps_unequal")
+    text("cap_array_unequal_extracted", f"build/signoff/{RUN_NAME}/netlists/{unequal}.spice",
+         extracted_table(run.folder, unequal))
     text("cap_array_bench", f"the run logs under build/signoff/{RUN_NAME}/spec/",
          bench_table(run.folder, config, caps))
     return run, files
