@@ -49,7 +49,7 @@ A record is refused by ``mekal build`` when any point of its devices' Activ lies
 
 Each port carries a pin shape and a text label in the top cell, on the Metal1, Metal2 or Metal3 that carries the net.
 The subcircuit lists its ports in the order of the template, which the port table of each primitive gives.
-``signoff/primitives.toml`` states the same order for the reference records.
+``signoff/primitives.toml`` states the same order for the records that a bench drives.
 The port of a ring or tie is labelled on the Metal1 of its bottom side.
 
 1.4 Sign-off
@@ -57,8 +57,8 @@ The port of a ring or tie is labelled on the Metal1 of its bottom side.
 
 ``make signoff`` builds the views, runs the project's layout checks that ``signoff`` does not judge (``make rings`` and ``make check``), and then runs ``signoff run signoff/primitives.toml``.
 That run holds each record to the kit's KLayout DRC and to LVS by Magic and Netgen against its subcircuit, and extracts its parasitics.
-Four reference records, named in the ``[vars]`` of ``signoff/primitives.toml``, are driven by the benches in ``benches/`` on their extracted netlists.
-The reference pair, mirror and switch are extracted with wiring resistance, and the cap array with capacitance only.
+Five reference records, named in the ``[vars]`` of ``signoff/primitives.toml``, and the cap array caps_quad are driven by the benches in ``benches/`` on their extracted netlists.
+The reference pair, mirror and switch are extracted with wiring resistance, and the cap arrays with capacitance only.
 The benches run at three corners at a supply of 3.3 V, unless a row names other supplies.
 The corners are tt (tt, 27 C), ss_cold (ss, -40 C, wcs resistors and capacitors) and ff_hot (ff, 125 C, bcs resistors and capacitors).
 The run also builds the planted faults of the configuration, and its faults check passes only when each of them is caught.
@@ -542,9 +542,9 @@ One ring of dummy units, with both plates on BOT, surrounds the active grid.
 
 The bottom plates are one Metal5 sheet on BOT.
 Each unit's top plate runs on TopMetal1 into the gap on its right and down a TopVia1 to a Metal5 island in a hole of the sheet.
-The island spans every track of its row, and a Via4 joins it to the unit's own Metal4 track under the sheet.
+The island spans every track and shield of its row, and a Via4 joins it to the unit's own Metal4 track under the sheet.
 Each active row thus carries one track for each column, and each track lies between two Metal4 shields on BOT.
-The tracks and shields of a row are spread evenly over the height of the unit, at least 0.41 um apart from centre to centre, because the capacitance of a track to its shields falls as they move apart.
+The tracks and shields of a row are spread evenly over the height of the unit, at least Mn.a plus Mn.b (0.41 um) apart from centre to centre, because the capacitance of a track to its shields falls as they move apart.
 The spread is limited so that an island runs no more than 10 um along the sheet, where its hole needs only the space of Mn.e.
 An island of a grid with more than 12 columns runs further and keeps the space of Mn.f.
 Every track runs from the far side of the last hole of its row, out past the left edge of the sheet, to its group's Metal3 spine.
@@ -555,7 +555,7 @@ The shields are tied to the sheet in the right dummy column.
 BOT reaches Metal3 through a via stack in the bottom dummy row, where it is labelled.
 The pitch of the units follows from MIM.b, MIM.c, MIM.e, TM1.a and TM1.b, and from the tracks of a row.
 
-Every active unit therefore sees the same wiring to BOT.
+Every active unit sees the same wiring to BOT.
 It has one track of the full length of the row between two shields, one island across the tracks of its row, and the mesh at the same space on all four sides of its plate.
 The wiring of a group grows with its unit count, so it does not change the ratio of two groups.
 A track shared by the units of one group in a row would give a small group as much wiring as a large one.
