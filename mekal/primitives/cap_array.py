@@ -120,7 +120,7 @@ class Unit:
 
 
 def track_pitch():
-    """Pitch of the Metal4 tracks and Metal3 spines."""
+    """Least pitch of the Metal4 tracks and shields, and the pitch of the Metal3 spines."""
     return tech.snap(tech.rule("Mn.a") + tech.rule("Mn.b"))
 
 
@@ -146,8 +146,8 @@ def unit_geometry(record):
 
     # Spread the tracks and shields of a row over the height that the unit
     # leaves, because each track's wiring to BOT falls as its shields move
-    # away. The island spans every track of the row, and its hole keeps Mn.f
-    # from it where the run is longer than Mn.f allows at Mn.e.
+    # away. The island spans them all, and its hole keeps Mn.f from it where
+    # it runs longer than Mn.f.run.
     spread = (pitch_y - tech.rule("Mn.a") - 2 * tech.rule("Mn.e")) / (2 * columns)
     spread = min(spread, tech.rule("Mn.f.run") / (2 * columns))
     step = max(track_pitch(), math.floor(spread / tech.GRID + 1e-6) * tech.GRID)
@@ -166,7 +166,7 @@ def unit_geometry(record):
            tech.snap(cut_x + tech.rule("TV1.a") / 2 + tech.rule("TV1.d")), high)
 
     # next column: the mesh line, MIM clear of TopMetal1 by MIM.e and of the
-    # hole by MIM.c, MIMs apart by MIM.b; next row's hole and tracks clear
+    # hole by MIM.c, MIMs apart by MIM.b; next row: its hole and tracks clear
     pitch_x = max(top[2] - top[0] + mesh, top[2] + tech.rule("MIM.e"),
                   w - top[0] + tech.rule("MIM.e"), hole[2] + tech.rule("MIM.c"),
                   w + tech.rule("MIM.b"))
