@@ -417,15 +417,15 @@ The findings are listed in the table below.
    * - P4
      - A 1:8 cap array reads 1:3.86, because every group's Metal4 track spans the whole array under the BOT sheet.
      - high for any use of a ratio
-     - Wiring to BOT that scales with each group's unit count, or tracks shielded from BOT.
-     - Row cap_ratio_unequal on the 1:8 reference array.
-     - open (pending row ``primitives:spec:cap_ratio_unequal``)
+     - Each unit has its own track, a TopMetal1 mesh on BOT surrounds every plate alike, and the spines stand clear of BOT.
+     - Row cap_ratio_unequal on the 1:8 reference array, and the project row caps_quad_ratio.
+     - fixed, rows met (section 5.4)
    * - P5
      - Of 150 random legal records, 12 break the kit's DRC deck (M2.c1, TV1.b) and 5 switch records stop the drawing with a Metal2 short.
      - high
      - Mend the generators so that each record is drawn clean or refused with its parameter named.
      - The 17 records kept as cases in ``tests/cases/random/records.toml``, each drawn clean or refused (``tests/test_cases_random.py``, ``make cases``).
-     - the 13 records of the pair, ring, mirror and switch generators mended (section 5.4); the four cap records with the cap array (P4)
+     - fixed (sections 5.4 and 5.5)
    * - P6
      - The mirror's centroid is stated and not checked, a test repeats a row that ``signoff`` judges, and the documents call built parts unbuilt.
      - low
@@ -483,7 +483,27 @@ The row switch_drop_bounds now holds the window at -40 C and 125 C for each proc
 It reads 75.69 mV (ff, -40 C, 3.3 V) to 167.10 mV (ss, 125 C, 3.3 V), inside the window of 50 mV to 250 mV.
 The datasheet lists every value of it by corner, temperature and supply.
 
-5.4 P5 Records that break the kit deck or stop the drawing
+5.4 P4 Ratio of unequal cap groups
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Each active row carried one Metal4 track per group under the BOT sheet, between shields on BOT, and every track spanned the whole row.
+The wiring from each top plate to BOT was therefore about the same for every group.
+With the new bench, caps_1_8 read -51.81 % (tt), -50.00 % (ss_cold) and -53.75 % (ff_hot) against 8, and caps_quad -0.77 % to -0.79 % (``signoff sim`` on commit fd024a1).
+
+Each unit now has its own track of the full row, and its Metal5 island spans every track and shield of the row.
+In a scratch extraction where every unit was its own group, a unit at the edge of the grid gained 0.34 fF to 0.49 fF for each side that faced a dummy, because its plate faced a plate on BOT while an inner unit faces plates of other groups.
+With per-unit tracks alone, cap_ratio_unequal read +1.38 % at tt.
+A TopMetal1 mesh on BOT between all units gives every plate the same surroundings, and the spines stand 8 um clear of BOT, the side reach of the extraction, because the nearest spine gained 0.12 fF at 4 um.
+The tracks are spread over the row height, and the grid stands upright so that a row carries fewer tracks.
+Cell areas grow by a factor of 1.1 (caps_largest) to 3.0 (caps_least), and the wiring per group of caps_ref rises from 96.4 fF to 129.2 fF.
+
+In the run of 2026-12-20 23:10 UTC on commit 303f98e (SIGNOFF PASS), cap_ratio_unequal reads at most +0.0078 % (ff_hot), caps_quad_ratio +0.0234 % and cap_ratio 0.
+On the schematic, one TOP2 unit 4.5 um long reads +1.542 %, as the area and perimeter figures give.
+
+The four cap records of the random draw failed TV1.b because each TopVia1 cut centre was rounded to the grid on its own, so pitches of 0.835 um to 0.845 um left some cuts 0.415 um apart.
+The cut row is now laid in whole grid steps from one rounded first centre, the four records draw clean (``tests/cases/caps_tv1b.toml``), and caps_long, with caps_26's values, joins the sweep.
+
+5.5 P5 Records that break the kit deck or stop the drawing
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The 17 records of the review's random draw are kept in ``tests/cases/random/records.toml``, each with the outcome that ``tests/test_cases_random.py`` holds it to.
@@ -501,7 +521,7 @@ All 12 other records of these generators now pass DRC and LVS, and the GDS of th
 ``tests/test_row_tracks.py`` holds each mended rule at its limit.
 Five of the mended records take paths that the sweep had not, and were added to it as pair_p_quad_odd, ring_sub_pmos_odd, mirror_p_inter, switch_p_round and switch_p_tracks.
 
-5.5 P6 Checks and documents
+5.6 P6 Checks and documents
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 ``mekal check --mirror`` finds the input and output devices of the mirror row by the drain of each finger, because the input cascode joins X1 to IN and the output cascode joins X2 to OUT.
