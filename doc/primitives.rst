@@ -411,7 +411,8 @@ A record whose window no width meets is refused with the width that each bound n
 The fingers are kept near the finger width of the table, 5 um.
 There are enough of them that no strip's Metal1 carries more than 0.36 mA, and each strip holds enough contacts for its current at 0.3 mA a contact.
 These limits are taken from the SG13G2 Open Source Process Specification.
-The two Metal2 tracks, A below B, are as wide as the peak path current needs, and each finger must be wide enough to hold both.
+The two Metal2 tracks, A below B, are as wide as the peak path current needs, rounded up to a whole count of 10 nm so that both edges lie on the grid.
+Each finger must be wide enough to hold both tracks and to keep a wide track the wide-metal space (Mn.e) from the gate bar's track.
 The strips alternate between A and B, a dummy ends the row on each side, and the row sits in a ring or tie on BULK.
 
 4.2 Parameters
