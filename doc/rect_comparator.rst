@@ -166,7 +166,8 @@ The noise rows size the noisy bench of a later release.
 Their bandwidth is the unity-gain frequency of the whole chain, including the second stage and the inverter, which lies in the tens of megahertz.
 That is far above the 0.5 MHz to 1.4 MHz that 0.35 over the delay gives, so the input-referred noise integrated to it reads a few millivolts.
 Whether that bandwidth is the one the noisy bench needs is a question for that bench (review case S3).
-At ss_cold and 3.3 V the noise bench gets no operating point with its comparator held in the loop beside the stepped copy, so the noise rows have no value there; the AC bench, which holds the same loop alone, settles.
+The operating point of the comparator held in the noise bench's loop, beside the stepped copy, is fragile.
+At ss_cold and 3.3 V it failed in the run on commit a681849, where the load mirror was 2 um long, and left the noise rows without a value there, while it settled in the run of section 1.3; the AC bench, which holds the same loop alone, settled in both.
 
 The rectifier's benches run with the ngspice options itl1=500 and rshunt=1e14 (``signoff/rectifier.toml``).
 The first lets a dc sweep that starts with the output high converge, and the second, 33 fA at 3.3 V on each node, let the held loop of the AC bench converge at ss_cold.
