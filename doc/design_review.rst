@@ -11,6 +11,7 @@ Where that test belongs to a part that is not built yet, the status names the ro
 Section 3 holds three further cases from a second reading of the plan, each with the rule adopted for the design.
 Section 4 holds the review of one change to the plan, the switch's path current at each supply, made while the switch was built.
 Section 5 holds the review of release 0.1 as a circuit designer would read it, findings P1 to P6.
+Section 6 holds the review of the work order for the latch and the channel, findings K1 to K5, whose parts are not built yet.
 
 Release 0.1 is built, with its five primitives, the router, the own symmetry and enclosure checks (``mekal check``) and the datasheet of the primitives.
 None of the fixes below eases a limit of the specification.
@@ -528,4 +529,46 @@ Five of the mended records take paths that the sweep had not, and were added to 
 With the pattern centroid each device's gate-area centroid must lie on the row's axis within 5 nm, and with the pattern interdigitated it must lie within 5 nm of its place in the order.
 The planted fault ``tests/faults/mirror_finger_moved.patch`` moves the first finger of every mirror row one gate pitch out, and the check prints 0.2975 um for mirror_ref, as (2.0 um + 0.38 um) over 8 output fingers gives.
 ``tests/test_mirror_bench.py`` no longer asserts the limit of mirror_ratio and keeps the comparison of the bench's scale with a hand figure.
+
+6 Review of the channel's work order
+------------------------------------
+
+The plan's sections on the channel and the work order for the latch and the channel were read by one reviewer hunting faults at limits, errors and mode changes, with short runs of single hv devices and an inverter.
+The cases and figures below are that review's, and nothing of the channel is built yet.
+The findings, the rules adopted for the design and their status are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - case
+     - severity
+     - rule adopted
+     - covering test and status
+   * - K1
+     - At the end of every conduction ZCO is still high and the channel still armed when ZC is set, so a level clear of ZC (S2) races ZC's own set; if the clear wins, both ZC freeze and transitions_least reads 0.
+     - high
+     - The level clear acts only while the switch has not yet turned on in the half cycle.
+     - The sequence bench holds ZCO high from before the channel's rise until after its fall; open, part not built yet (pending rows ``unbuilt:rectifier:rect_latch`` and ``rectifier:spec:transitions_least``).
+   * - K2
+     - A switch left on at power-up joins VRECT to VSS through the low-side pair; the hv PMOS alone carries 44 uA at ss, -40 C and 1.2 V and about 0.9 mA at 3.3 V with its gate and drain at 0 V.
+     - high
+     - The switch is held off by level while VP is low, whatever the latch holds.
+     - A sequence run that starts with the switch on and VP at 0 V, and the quiescent bench's VRECT current at VP = 0 V against its VSS figure; open, part not built yet (pending rows ``unbuilt:rectifier:rect_latch`` and ``rectifier:spec:quiescent``).
+   * - K3
+     - A one-period run started at a peak of IP with the conducting channel disarmed conducts through the well diode for that half cycle, reads about 0.81 at 1.2 V, and gives transitions_least 0 for a correct design.
+     - high
+     - Latch-state runs start at a zero crossing of IP, last 12.5 ms and count from 2.5 ms.
+     - The power and noisy benches from both .ic states; open, part not built yet (pending rows ``rectifier:spec:power_ratio`` and ``rectifier:spec:transitions_most``).
+   * - K4
+     - An inverter trips at 0.60 V at 1.2 V and at about 1.55 V at 3.3 V, so a current-into-capacitor delay tripped there moves by 2.6 times with VRECT and leaves a factor of 1.5 of the 10 us to 40 us window for everything else.
+     - medium
+     - The blanking delay follows R times C, its current set by a threshold across a resistor and its trip at the same kind of threshold.
+     - The blanking time row at every corner and both VRECT, and a hand estimate at both VRECT; open, part not built yet (pending row ``unbuilt:rectifier:rect_latch``).
+   * - K5
+     - With VP held at VRECT + 50 mV from the start the channel was never armed, so an operating point may settle disarmed and the on-state quiescent figure proves nothing.
+     - medium
+     - Each quiescent state is reached by a transient, with VP from 0 V to its level and held past the blanking time.
+     - At VRECT + 50 mV the VP source must show the switch on; open, part not built yet (pending row ``rectifier:spec:quiescent``).
 
