@@ -1,0 +1,178 @@
+sequence bench: switching sequence of rect_channel, read at its ports
+* Three channels share one VRECT source. Each switch is read from the current
+* into its VP port, because under a layout fault only ports can be probed and
+* the switch is the only path from VP to VRECT. That current is zero wherever
+* VP crosses VRECT, with the switch on or off, so a node per channel holds the
+* reading: it sets when the current exceeds gsw times |VP - VRECT| plus imin,
+* and resets only when the current is below gsw times |VP - VRECT| with at
+* least dvmin across.
+
+* the element's ramp near VRECT at VOC = 2 VRECT, 1.5 mV/us at 1.2 V
+.param slope = {1.25e3 * vdd}
+
+* time for 10 mV of that ramp, and VP - VRECT 5 us after a crossing
+.param tslow = {10m / slope}
+.param rise5 = {5u * slope}
+
+* switch test: conductance, least current and least voltage across
+.param gsw   = 10u
+.param imin  = 10n
+.param dvmin = 5m
+
+* crossings of VRECT in cycles 1 and 3, and ends of segments
+.param tx1  = {50u + tslow}
+.param tf1  = {tx1 + 61u + 2 * tslow}
+.param tc2  = {tf1 + 21u}
+.param tc3  = {tc2 + 33u + 2 * tslow}
+.param tx3  = {tc3 + 50u + tslow}
+.param tend = {tx3 + 60u}
+
+* time marks read by the control section
+Vtx1  mtx1  0     {tx1}
+Vtx3  mtx3  0     {tx3}
+Vtend mtend 0     {tend}
+
+* supply
+Vrect vrect 0     {vdd}
+Vzero zero  0     0
+
+* VP of Xmain and Xs2, each through its own current sensor:
+*   0 to 40 us   VP at 0 V arms the channel, with 20 us each side of Xmain's
+*                ZCO rise.
+*   40 to 50 us  VP ramps to 10 mV below VRECT, where the comparator stays low.
+*   cycle 1      VP rises through VRECT at the element's rate. At tx1 + 5 us,
+*                after the latest turn-on, it dips to 20 mV below VRECT for
+*                2 us, long enough for a comparator fall, and is 20 mV above
+*                again at tx1 + 7.2 us. That leaves the comparator 1.8 us to
+*                rise before tx1 + 9 us, where the shortest blanking time
+*                (10 us) ends after the earliest turn-on (1 us ahead of tx1 for
+*                an offset of -1.5 mV at 1.2 V). VP holds to tx1 + 60 us, past
+*                the longest blanking time (40 us) with 20 us to spare, and
+*                falls through VRECT at the element's rate.
+*   cycle 2      VP rests 100 mV below VRECT, which is not low, for 20 us,
+*                rises through VRECT at the element's rate, holds 20 mV above
+*                for 20 us and falls to 0 V in 10 us.
+*   cycle 3      VP at 0 V for 40 us arms the channel again. VP rises as in
+*                cycle 1, and at tx3 + 5 us, after the latest turn-on and
+*                before the shortest blanking time can end, falls to 50 mV
+*                below VRECT and holds there for 55 us, past the longest.
+* A run lasts about 315 us at VRECT = 1.2 V and 290 us at 3.3 V.
+Vvp   vpd   0     PWL(0 0 40u 0 50u {vdd - 10m}
++                     {tx1 + 5u} {vdd + rise5} {tx1 + 5.2u} {vdd - 20m}
++                     {tx1 + 7u} {vdd - 20m} {tx1 + 7.2u} {vdd + 20m}
++                     {tx1 + 60u} {vdd + 20m} {tx1 + 61u} {vdd + 10m}
++                     {tf1} {vdd - 10m} {tf1 + 1u} {vdd - 100m}
++                     {tc2} {vdd - 100m} {tc2 + 2u} {vdd - 10m}
++                     {tc2 + 2u + 2 * tslow} {vdd + 10m} {tc2 + 3u + 2 * tslow} {vdd + 20m}
++                     {tc2 + 23u + 2 * tslow} {vdd + 20m} {tc3} 0
++                     {tc3 + 40u} 0 {tc3 + 50u} {vdd - 10m}
++                     {tx3 + 5u} {vdd + rise5} {tx3 + 5.2u} {vdd - 50m} {tend} {vdd - 50m})
+Vip1  vpd   vp1   0
+Vip2  vpd   vp2   0
+
+* ZCO of Xmain: low to 20 us, so ZC must hold its .ic, then high from before
+* the rise of cycle 1 to 10 us after the end of its fall (K1), and again from
+* 10 us into the arming of cycle 3 to 50 us after tx3. Xs2's ZCO is high from
+* the start (S2) and then follows Xmain's.
+Vzco1 zco1  0     PWL(0 0 20u 0 20.1u {vdd} {tf1 + 10u} {vdd} {tf1 + 10.1u} 0
++                     {tc3 + 10u} 0 {tc3 + 10.1u} {vdd} {tx3 + 50u} {vdd} {tx3 + 50.1u} 0)
+Vzco2 zco2  0     PWL(0 {vdd} {tf1 + 10u} {vdd} {tf1 + 10.1u} 0
++                     {tc3 + 10u} 0 {tc3 + 10.1u} {vdd} {tx3 + 50u} {vdd} {tx3 + 50.1u} 0)
+
+* VP of Xk2, armed and risen as in cycle 1, then down to 0 V within 1 us from
+* tx1 + 5 us, while its latch still holds the switch on through the blanking
+* time (K2)
+Vvpk  vpkd  0     PWL(0 0 40u 0 50u {vdd - 10m}
++                     {tx1 + 5u} {vdd + rise5} {tx1 + 6u} 0 {tend} 0)
+Vipk  vpkd  vpk   0
+
+* channels, ZC loaded by the other channel's latch input with its wiring
+Xmain vp1 vrect zc1 zco1 0 rect_channel
+Xs2   vp2 vrect zc2 zco2 0 rect_channel
+Xk2   vpk vrect zck zero 0 rect_channel
+Czc1  zc1   0     10f
+Czc2  zc2   0     10f
+Czck  zck   0     10f
+.ic v(zc1)={vdd} v(zc2)={vdd}
+
+* switch state of Xmain and Xs2, 0 V off and 1 V on
+Bdv1  dv1   0     V = v(vp1) - v(vrect)
+Bdv2  dv2   0     V = v(vp2) - v(vrect)
+Bon1  0     on1   I = 1m * (0.5 * (1 + tanh((abs(i(Vip1)) - gsw * abs(v(dv1)) - imin) / 2n))
++                     * (1 - v(on1))
++                     - 0.5 * (1 + tanh((gsw * abs(v(dv1)) - abs(i(Vip1))) / 10n))
++                     * 0.5 * (1 + tanh((abs(v(dv1)) - dvmin) / 0.5m)) * v(on1))
++                     + 1u * (0.5 * (1 + tanh((v(on1) - 0.5) / 0.02)) - v(on1))
+Bon2  0     on2   I = 1m * (0.5 * (1 + tanh((abs(i(Vip2)) - gsw * abs(v(dv2)) - imin) / 2n))
++                     * (1 - v(on2))
++                     - 0.5 * (1 + tanh((gsw * abs(v(dv2)) - abs(i(Vip2))) / 10n))
++                     * 0.5 * (1 + tanh((abs(v(dv2)) - dvmin) / 0.5m)) * v(on2))
++                     + 1u * (0.5 * (1 + tanh((v(on2) - 0.5) / 0.02)) - v(on2))
+Con1  on1   0     1p
+Con2  on2   0     1p
+
+* Gear integration, because with the trapezoidal rule the current of a kit
+* switch's capacitances through the VP source rang from step to step by its
+* full value after the gate moved, which read as the switch turning off.
+.option method=gear
+
+.control
+let tx1  = @vtx1[dc]
+let tx3  = @vtx3[dc]
+let tend = @vtend[dc]
+
+* A step of at most 50 ns holds the edges of a stand-in to 1 % of 0.5 us.
+tran 10n $&tend 0 50n
+
+* edges of the switches and ZC, from the simulated points
+let n     = length(time)
+let on1   = v(on1)
+let on2   = v(on2)
+let z1    = v(zc1) - v(vrect) / 2
+let z2    = v(zc2) - v(vrect) / 2
+let ups   = (on1[0,n-2] lt 0.5) * (on1[1,n-1] ge 0.5) + (on2[0,n-2] lt 0.5) * (on2[1,n-1] ge 0.5)
+let rises = (z1[0,n-2] lt 0) * (z1[1,n-1] ge 0) + (z2[0,n-2] lt 0) * (z2[1,n-1] ge 0)
+let falls = (z1[0,n-2] ge 0) * (z1[1,n-1] lt 0) + (z2[0,n-2] ge 0) * (z2[1,n-1] lt 0)
+
+* Counts of Xmain and Xs2 together; a switch on at the start counts as a
+* turn-on. For a correct channel switch_on_count is 4 (cycles 1 and 3 of each),
+* zc_rise_count 4 (at the end of each of those conductions) and zc_fall_count
+* 4 (Xmain's first ZCO rise, Xs2's start, and each one's ZCO rise in cycle 3).
+let switch_on_count = mean(ups) * (n - 1) + (on1[0] ge 0.5) + (on2[0] ge 0.5)
+let zc_rise_count   = mean(rises) * (n - 1)
+let zc_fall_count   = mean(falls) * (n - 1)
+
+* The counts are printed only if Xmain's ZC held its .ic start until ZCO
+* rose, because a ZC that the .ic can't set would pass the S2 case falsely.
+meas tran zc_held find v(zc1) at=15u
+if zc_held > v(vrect)[0] / 2
+  echo "switch_on_count = $&switch_on_count"
+  echo "zc_rise_count = $&zc_rise_count"
+  echo "zc_fall_count = $&zc_fall_count"
+else
+  echo "ZC did not hold its .ic start while ZCO was low"
+end
+
+* Times of Xmain's switch and the mean current out of Xk2's VP while VP is at
+* 0 V, from 1 us after it got there to 0.5 us before the shortest blanking
+* time can end. A crossing that is not found leaves its vector undefined, so
+* the lines below stop with an error and the run prints no timing figure.
+let from1    = tx1 - 5e-6
+let from3    = tx3 - 5e-6
+let low_from = tx1 + 7e-6
+let low_to   = tx1 + 8.5e-6
+meas tran on_first  when v(on1)=0.5 rise=1 from=$&from1
+meas tran on_third  when v(on1)=0.5 rise=1 from=$&from3
+meas tran off_third when v(on1)=0.5 fall=1 from=$&on_third
+meas tran vp_low    avg i(Vipk) from=$&low_from to=$&low_to
+
+* For a correct channel blank_us is the blanking time (10 us to 40 us),
+* turn_on_us the comparator's delay on the element's ramp plus the driver's,
+* plus its systematic offset over the ramp rate, and vp_low_ua leakage.
+let blank_us   = (off_third - on_third) * 1e6
+let turn_on_us = (on_first - tx1) * 1e6
+let vp_low_ua  = -vp_low * 1e6
+echo "blank_us = $&blank_us"
+echo "turn_on_us = $&turn_on_us"
+echo "vp_low_ua = $&vp_low_ua"
+.endc
