@@ -12,6 +12,7 @@ Section 3 holds three further cases from a second reading of the plan, each with
 Section 4 holds the review of one change to the plan, the switch's path current at each supply, made while the switch was built.
 Section 5 holds the review of release 0.1 as a circuit designer would read it, findings P1 to P6.
 Section 6 holds the review of the work order for the latch and the channel, findings K1 to K5, whose parts are not built yet.
+Section 7 holds the review of the comparator's schematic, findings F1 to F3.
 
 Release 0.1 is built, with its five primitives, the router, the own symmetry and enclosure checks (``mekal check``) and the datasheet of the primitives.
 None of the fixes below eases a limit of the specification.
@@ -571,4 +572,38 @@ The findings, the rules adopted for the design and their status are listed in th
      - medium
      - Each quiescent state is reached by a transient, with VP from 0 V to its level and held past the blanking time.
      - At VRECT + 50 mV the VP source must show the switch on; open, part not built yet (pending row ``rectifier:spec:quiescent``).
+
+7 Review of the comparator
+--------------------------
+
+The comparator's schematic (``doc/rect_comparator.rst``) was read by one reviewer who had no part in it, for its use in the channel, with short ngspice runs of the rendered netlist on commit f22c328 (2026-12-20).
+It reported only faults that its runs showed, and also what came out fine.
+The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - case
+     - severity
+     - fix
+     - covering test and status
+   * - F1
+     - At VRECT = 3.3 V the output stalls near 2.2 V while it crosses, because the output inverter is short and XKR and XKS conduct together, and the comparator draws 64 uA (tt) to 81 uA (ff_hot) over a few microvolts of input. On the slow falling crossing at the end of conduction with noise at the input, the reviewer estimates about 2.4 uA a channel, above what the 0.85 power row leaves at 3.3 V.
+     - medium
+     - Limit XKR's current and lengthen the output inverter; a first try cut the peak to 3.4 uA but slowed the falling edge at ss_cold and 3.3 V to 1.19 us, over the 1 us limit, so the sizing is open.
+     - ``tests/test_comparator_review.py::test_trip_current_at_3v3`` (at most 5 uA, tt and ff_hot), listed as misses in ``signoff/pending``; open.
+   * - F2
+     - With VP far below VRECT the tail node collapses, because the INN device takes the whole tail current while its folding source supplies only 0.73 of it. A step from 0 V to 15 mV below VRECT followed by a 1.5 mV/us ramp trips at +7.3 mV (ss_cold, 1.2 V), against +3.9 mV from the same ramp alone.
+     - low
+     - Keep the tail node from collapsing, for example with keep-alive currents into f1 and f2.
+     - ``tests/test_comparator_review.py::test_trip_after_a_step_from_zero`` (at most 5 mV), listed as a miss; open. The element's own rise from 0 V trips at +3.7 mV to +14 mV at ss_cold, 1.75 us to 2.8 us after the crossing.
+   * - F3
+     - While VRECT ramps from 0 V with VP at 0 V, OUT is high from 0.30 V to 0.57 V of VRECT at tt and up to 0.79 V at ss_cold, until the reference starts.
+     - low
+     - The latch and driver must hold the switch off while VP is low (K2), which covers this state.
+     - A channel start-up run with VP at 0 V showing the switch's gate off through the whole ramp; open, part not built yet (pending row ``unbuilt:rectifier:startup_run``).
+
+The reviewer found no chatter on slow ramps (one transition each way at 1.5 mV/us rising and 0.03 mV/us falling at tt, ss_cold and ff_hot), a DC hysteresis under 20 uV, normal recovery after INP at -0.7 V or VP above VRECT for 1 ms, no glitch when VRECT and INN step by 100 mV together, and start-up at -40 C under ramps of 100 ms and 1 s.
 

@@ -91,3 +91,39 @@ def refused(generator, build, out, capsys):
     assert code == 1
     assert not out.exists()
     return err
+
+
+# ----------------------------------------------------------------------------
+# Listed misses
+# ----------------------------------------------------------------------------
+
+PENDING = ROOT / "signoff" / "pending"
+
+
+def listed_misses(path=PENDING):
+    """Test ids of the miss: rows of signoff/pending, with their reasons."""
+    misses = {}
+    for line in path.read_text().splitlines():
+        if not line.startswith("miss:"):
+            continue
+        key, _, reason = line.partition(" ")
+        test_id = key[len("miss:"):]
+        if test_id != "*":
+            misses[test_id] = reason.strip()
+    return misses
+
+
+def pytest_collection_modifyitems(config, items):
+    # A listed miss is expected to fail; one that passes fails the run, so that
+    # its row leaves signoff/pending.
+    misses = listed_misses()
+    found = set()
+    for item in items:
+        if item.nodeid in misses:
+            item.add_marker(pytest.mark.xfail(reason=misses[item.nodeid], strict=True))
+            found.add(item.nodeid)
+    unknown = sorted(set(misses) - found)
+    whole = set(config.args) <= set(config.getini("testpaths"))
+    if unknown and whole and not config.getoption("keyword"):
+        raise pytest.UsageError(f"signoff/pending lists misses that no test has: "
+                                f"{', '.join(unknown)}")
