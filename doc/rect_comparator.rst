@@ -187,3 +187,11 @@ The slowest edge, 0.694 us, is the rising one at sf, -40 C, wcs and 1.2 V, and t
 The rising delay at tt and 3.3 V is compared with the charge that n1 needs between its rest level and XS2's trip point over the current that 10 mV steers, both read from operating points.
 The sigma of the offset over fixed-seed samples at tt is compared with a Pelgrom sum of the input pair's, the load mirror's and the folding sources' threshold mismatch, each referred to the input by the ratio of its transconductance to the pair's.
 The test prints both pairs of figures, and each must agree within a factor of 1.5.
+
+8 Open findings
+---------------
+
+A review of this schematic (``doc/design_review.rst`` section 7) found three faults, each kept as a failing case.
+At 3.3 V the output stage draws 64 uA to 81 uA while OUT crosses, because the output inverter is short and the clamp's XKR and XKS conduct together near mid-rail (F1).
+A step of INP from 0 V collapses the tail node and moves the next trip to +7.3 mV at ss_cold and 1.2 V (F2).
+OUT is high while VRECT ramps from 0 V until the reference starts, near 0.6 V to 0.8 V, which the channel must hold off (F3).
