@@ -10,6 +10,9 @@ import tomllib
 import pytest
 
 from mekal.measure import spice
+from mekal.measure.offset import spice_number
+
+from rectifier_corners import typical
 
 ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches", "rect_comparator")
@@ -56,13 +59,6 @@ FIGURES = {
 # ----------------------------------------------------------------------------
 
 
-def typical():
-    with open(LIMITS, "rb") as stream:
-        found = [item for item in tomllib.load(stream)["corner"] if item["name"] == "tt"]
-    assert len(found) == 1, f"{LIMITS} holds {len(found)} corners named tt"
-    return found[0]
-
-
 def bench_text(bench):
     with open(os.path.join(BENCHES, f"{bench}.sp")) as stream:
         return stream.read()
@@ -73,13 +69,6 @@ def deck_param(bench, name):
     found = re.findall(r"^\.param\s+" + name + r"\s*=\s*(\S+)\s*$", bench_text(bench), re.M)
     assert len(found) == 1, f"{bench}.sp holds {len(found)} .param lines of {name}"
     return spice_number(found[0])
-
-
-def spice_number(text):
-    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-    found = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.lower())
-    assert found, f"{text} is no SPICE number"
-    return float(found.group(1)) * scales.get(found.group(2), 1.0)
 
 
 def case_text(name):

@@ -15,11 +15,13 @@ import pytest
 from mekal import sweep
 from mekal.circuits import rect_comparator
 from mekal.measure import spice
+from mekal.measure.offset import spice_number
+
+from rectifier_corners import typical
 
 ROOT         = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SWEEP        = os.path.join(ROOT, "designs", "rectifier", "sweep.toml")
 CONFIG       = os.path.join(ROOT, "signoff", "rectifier.toml")
-LIMITS       = os.path.join(ROOT, "signoff", "rectifier.limits.toml")
 BENCHES      = os.path.join(ROOT, "benches", "rect_comparator")
 MISMATCH     = os.path.join("libs.tech", "ngspice", "models", "sg13g2_moshv_mismatch.lib")
 MOD_MISMATCH = os.path.join("libs.tech", "ngspice", "models", "sg13g2_moshv_mod_mismatch.lib")
@@ -43,8 +45,6 @@ PAIRS = {
     "fold":   ("xf1", "xf2", "sg13_hv_pmos"),
 }
 
-SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-
 
 # ----------------------------------------------------------------------------
 # Records, corner and runs
@@ -58,24 +58,11 @@ def comparators():
     return found
 
 
-def typical():
-    with open(LIMITS, "rb") as stream:
-        found = [item for item in tomllib.load(stream)["corner"] if item["name"] == "tt"]
-    assert len(found) == 1, f"{LIMITS} holds {len(found)} corners named tt"
-    return found[0]
-
-
 def options():
     """The sign-off's own ngspice options, written into every deck here."""
     with open(CONFIG, "rb") as stream:
         text = tomllib.load(stream).get("spice", {}).get("options", "")
     return [f".option {text}"] if text else []
-
-
-def spice_number(text):
-    found = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.lower())
-    assert found, f"{text} is no SPICE number"
-    return float(found.group(1)) * SCALES.get(found.group(2), 1.0)
 
 
 def simulate(deck, netlist, folder, names, seed=None):

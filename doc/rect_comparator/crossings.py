@@ -12,6 +12,12 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+DOC = Path(__file__).resolve().parents[1]
+if str(DOC) not in sys.path:
+    sys.path.insert(0, str(DOC))
+
+from datasheet import DatasheetError, list_table, plain       # noqa: E402
+
 ROOT      = Path(__file__).resolve().parents[2]
 CONFIG    = "designs/rectifier/crossings.toml"
 LIMITS    = "signoff/rectifier.limits.toml"
@@ -40,8 +46,8 @@ EDGE_TOLERANCE = 1e-4
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
-class ReportError(Exception):
-    pass
+# the report's errors are the datasheet's, so the shared table writer serves both
+ReportError = DatasheetError
 
 
 # ----------------------------------------------------------------------------
@@ -359,23 +365,6 @@ def cell(value, row, field):
         return "no value"
     text = f"{value:.4f}" if field == "offset" else f"{value:.4g}"
     return text if within(row, value) else f"{text} (missed)"
-
-
-def list_table(header, rows, widths=None):
-    lines = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        lines.append("   :widths: " + " ".join(str(width) for width in widths))
-    lines.append("")
-    for row in [header] + rows:
-        for index, text in enumerate(row):
-            if not str(text).strip():
-                raise ReportError(f"a table cell is blank in the row {row}")
-            lines.append(("   * - " if index == 0 else "     - ") + str(text))
-    return "\n".join(lines) + "\n"
-
-
-def plain(text):
-    return re.sub(r"([\\`*_|<>\[\]])", r"\\\1", text)
 
 
 def duration(seconds):
