@@ -75,7 +75,7 @@ A ratio of 0.6 let branch 2 starve at ss_cold and 3.3 V, where 10 mV steers 19 %
 
 XKA1 and XKA2, copies of XRP1 a tenth as wide, feed the same small current into nd and into n1, so the mirror returns what it takes and the balance is unchanged.
 They give nd a DC path when branch 1 starves, as it does whenever INP lies well above INN.
-Without them the operating point of the AC bench at ss_cold could settle with both folding cascodes off and nd floating, which read as a gain of 13 dB.
+Without them the operating point of the AC bench at ss_cold could settle with both folding cascodes off and nd floating, which read as a gain of 13 dB (scratch run before XKA1 and XKA2, 2026-12-20, not kept).
 
 The cascode gates pcas and ncas come from one diode each, drawn long so that its current density is about 100 times that of the cascode it biases.
 The folding sources then keep about 0.15 V across them, and the load mirror's drains about 0.2 V above ground, in weak inversion at every corner.
@@ -183,7 +183,7 @@ The slowest edge, 0.694 us, is the rising one at sf, -40 C, wcs and 1.2 V, and t
 7 Hand comparisons
 ------------------
 
-``tests/test_comparator_hand.py`` compares two figures with estimates by hand.
+``tests/test_comparator_hand.py`` compares two figures with hand-calculation estimates that the test computes itself.
 The rising delay at tt and 3.3 V is compared with the charge that n1 needs between its rest level and XS2's trip point over the current that 10 mV steers, both read from operating points.
 The sigma of the offset over fixed-seed samples at tt is compared with a Pelgrom sum of the input pair's, the load mirror's and the folding sources' threshold mismatch, each referred to the input by the ratio of its transconductance to the pair's.
 The test prints both pairs of figures, and each must agree within a factor of 1.5.
@@ -191,7 +191,7 @@ The test prints both pairs of figures, and each must agree within a factor of 1.
 8 Open findings
 ---------------
 
-A review of this schematic (``doc/design_review.rst`` section 7) found three faults, each kept as a failing case.
+A review of this schematic (``doc/design_review.rst`` section 7) found three faults, each kept as a failing case; the figures below come from the reviewer's runs on commit f22c328.
 At 3.3 V the output stage draws 64 uA to 81 uA while OUT crosses, because the output inverter is short and the clamp's XKR and XKS conduct together near mid-rail (F1).
 A step of INP from 0 V collapses the tail node and moves the next trip to +7.3 mV at ss_cold and 1.2 V (F2).
 OUT is high while VRECT ramps from 0 V until the reference starts, near 0.6 V to 0.8 V, which the channel must hold off (F3).
