@@ -95,6 +95,13 @@ comparator-datasheet: build
 	signoff run signoff/rectifier.toml 2>&1 | tee build/signoff/rectifier.out
 	$(BIN)/python doc/rect_comparator/generate.py
 
+# tables and picture of the channel's datasheet, from a whole run of the rectifier
+.PHONY: channel-datasheet
+channel-datasheet: build
+	mkdir -p build/signoff
+	signoff run signoff/rectifier.toml 2>&1 | tee build/signoff/rectifier.out
+	$(BIN)/python doc/rect_channel/generate.py
+
 # ----------------------------------------------------------------------------
 # Random records that once broke the kit deck or the drawing
 # ----------------------------------------------------------------------------

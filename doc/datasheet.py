@@ -15,6 +15,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from mekal import sweep                                    # noqa: E402
 
 VERDICT = re.compile(r"^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)\b")
 
@@ -132,6 +136,26 @@ def judged(report, key, data):
     if digest is None:
         raise DatasheetError(f"report.json lists no input {key}")
     return hashlib.sha256(data).hexdigest() == digest
+
+
+def read_record(path, kind):
+    """The one record of a kind in a sweep file."""
+    try:
+        loaded = sweep.load(path)
+    except sweep.SweepError as error:
+        raise DatasheetError(str(error)) from None
+    found = [record for found_kind, record in loaded if found_kind == kind]
+    if len(found) != 1:
+        raise DatasheetError(f"{path} holds {len(found)} {kind} records, not one")
+    return found[0]
+
+
+def judged_netlist(report, path, text, name, target):
+    """A record's rendered netlist, which must be the one that the run judged."""
+    if not judged(report, path, text.encode()):
+        raise DatasheetError(f"record {name} renders a netlist other than the one "
+                             f"that the run judged; run make {target} again")
+    return text
 
 
 def load_toml(path):

@@ -535,8 +535,8 @@ The planted fault ``tests/faults/mirror_finger_moved.patch`` moves the first fin
 ------------------------------------
 
 The plan's sections on the channel and the work order for the latch and the channel were read by one reviewer hunting faults at limits, errors and mode changes, with short runs of single hv devices and an inverter.
-The cases and figures below are that review's, and nothing of the channel is built yet.
-The findings, the rules adopted for the design and their status are listed in the table below.
+The cases and figures below are that review's.
+The findings, the rules adopted for the design and their status are listed in the table below; the status is that of the channel's schematic (``doc/rect_channel.rst``), whose layout is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -551,12 +551,12 @@ The findings, the rules adopted for the design and their status are listed in th
      - At the end of every conduction ZCO is still high and the channel still armed when ZC is set, so a level clear of ZC (S2) races ZC's own set; if the clear wins, both ZC freeze and transitions_least reads 0.
      - high
      - The level clear acts only while the switch has not yet turned on in the half cycle.
-     - The sequence bench holds ZCO high from before the channel's rise until after its fall; open, part not built yet (pending rows ``unbuilt:rectifier:rect_latch`` and ``rectifier:spec:transitions_least``).
+     - The sequence bench holds ZCO high from before the channel's rise until after its fall. The clear of ZC waits for the turned-on flag ton, which only VP held low resets, and the sequence rows count four ZC rises and four falls on the schematic (stretch rows until the layout exists); the bridge's transitions rows are still open (``rectifier:spec:transitions_least``).
    * - K2
      - A switch left on at power-up joins VRECT to VSS through the low-side pair; the hv PMOS alone carries 44 uA at ss, -40 C and 1.2 V and about 0.9 mA at 3.3 V with its gate and drain at 0 V.
      - high
      - The switch is held off by level while VP is low, whatever the latch holds.
-     - A sequence run that starts with the switch on and VP at 0 V, and the quiescent bench's VRECT current at VP = 0 V against its VSS figure; open, part not built yet (pending rows ``unbuilt:rectifier:rect_latch`` and ``rectifier:spec:quiescent``).
+     - A sequence run that pulls VP to 0 V while the latch holds the switch on, and the quiescent bench's VRECT current at VP = 0 V against its VSS figure. The driver's output NAND takes VP itself, and both figures read leakage on the schematic (rows hold_off and switch_off_leakage); the layout is still open (``rectifier:spec:quiescent``).
    * - K3
      - A one-period run started at a peak of IP with the conducting channel disarmed conducts through the well diode for that half cycle, reads about 0.81 at 1.2 V, and gives transitions_least 0 for a correct design.
      - high
@@ -566,12 +566,12 @@ The findings, the rules adopted for the design and their status are listed in th
      - An inverter trips at 0.60 V at 1.2 V and at about 1.55 V at 3.3 V, so a current-into-capacitor delay tripped there moves by 2.6 times with VRECT and leaves a factor of 1.5 of the 10 us to 40 us window for everything else.
      - medium
      - The blanking delay follows R times C, its current set by a threshold across a resistor and its trip at the same kind of threshold.
-     - The blanking time row at every corner and both VRECT, and a hand estimate at both VRECT; open, part not built yet (pending row ``unbuilt:rectifier:rect_latch``).
+     - The blanking time row at every corner and both VRECT, and a hand estimate at both VRECT. The timer charges its capacitor with the current that its threshold drives through its resistor, so the time is R times C; the schematic reads 11.5 us to 35.3 us over the corners and 9 % to 13 % above R times C at tt (``doc/rect_channel.rst``); the layout is still open (``unbuilt:rectifier:rect_latch``).
    * - K5
      - With VP held at VRECT + 50 mV from the start the channel was never armed, so an operating point may settle disarmed and the on-state quiescent figure proves nothing.
      - medium
      - Each quiescent state is reached by a transient, with VP from 0 V to its level and held past the blanking time.
-     - At VRECT + 50 mV the VP source must show the switch on; open, part not built yet (pending row ``rectifier:spec:quiescent``).
+     - At VRECT + 50 mV the VP source must show the switch on. The schematic shows it on at every corner at 3.3 V (35 uA to 45 uA) and at 1.2 V; the layout is still open (``rectifier:spec:quiescent``).
 
 7 Review of the comparator
 --------------------------

@@ -52,6 +52,7 @@ def load(path, refused=None):
         raise SweepError(f"{path}:1: the sweep file holds no record")
     records = []
     names = set()
+    built = {}
     for kind, entries in data.items():
         if kind not in KINDS:
             line = text_line(text, kind)
@@ -60,8 +61,9 @@ def load(path, refused=None):
         if not isinstance(entries, list):
             raise SweepError(f"{path}:{text_line(text, kind)}: '{kind}' must be written "
                              f"as [[{kind}]] tables")
-        record_class = KINDS[kind][0]
-        fields = {f.name for f in dataclasses.fields(record_class)}
+        record_class, module = KINDS[kind]
+        fields = {f.name for f in dataclasses.fields(record_class) if f.init}
+        references = getattr(module, "REFERENCES", {})
         for entry in entries:
             name = entry.get("name")
             line = line_of(text, name, 2 if name in names else 1) if name else text_line(text, kind)
@@ -74,6 +76,10 @@ def load(path, refused=None):
                 raise SweepError(f"{path}:{line}: record {name}: unknown parameter "
                                  f"{', '.join(unknown)}")
             names.add(name)
+            entry = dict(entry)
+            for field, wanted in references.items():
+                entry[field] = earlier(built, wanted, entry.get(field),
+                                       f"{path}:{line}: record {name}: {field}")
             try:
                 record = record_class(**entry)
             except tech.RuleError as error:
@@ -84,7 +90,17 @@ def load(path, refused=None):
             except TypeError as error:
                 raise SweepError(f"{path}:{line}: record {name}: {error}") from None
             records.append((kind, record))
+            built[(kind, name)] = record
     return records
+
+
+def earlier(built, kind, name, where):
+    """The record of a kind that an earlier entry of the file names."""
+    if not isinstance(name, str):
+        raise SweepError(f"{where}: {name!r} is not the name of a {kind} record")
+    if (kind, name) not in built:
+        raise SweepError(f"{where}: no {kind} record named {name} stands before it")
+    return built[(kind, name)]
 
 
 def text_line(text, kind):

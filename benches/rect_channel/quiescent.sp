@@ -30,6 +30,13 @@ Czc   zc    0     10f
 * threshold current of the switch test
 Vgsw  gsw   0     {gsw * offset}
 
+* With the trapezoidal rule and the default tolerances, a step of 100 ns
+* across the comparator's rise let the armed latch settle in its other state.
+* The latches' nodes hold charges of a few fC, below the default chgtol of
+* 10 fC, so a chgtol of 0.1 fC, a trtol of 1 and Gear integration hold the
+* step at those edges.
+.option method=gear trtol=1 chgtol=1e-16
+
 .control
 tran 10n 320u 0 100n
 

@@ -10,6 +10,11 @@ sequence bench: switching sequence of rect_channel, read at its ports
 * the element's ramp near VRECT at VOC = 2 VRECT, 1.5 mV/us at 1.2 V
 .param slope = {1.25e3 * vdd}
 
+* VP's rise from 0 V to 10 mV below VRECT. The comparator's first stage
+* collapses while VP is at 0 V and recovers at about 30 mV/us at 3.3 V, so
+* this rise is ten times shorter than the element's but no faster.
+.param tramp = 100u
+
 * time for 10 mV of that ramp, and VP - VRECT 5 us after a crossing
 .param tslow = {10m / slope}
 .param rise5 = {5u * slope}
@@ -20,12 +25,12 @@ sequence bench: switching sequence of rect_channel, read at its ports
 .param dvmin = 5m
 
 * crossings of VRECT in cycles 1 and 3, and ends of segments
-.param tx1  = {50u + tslow}
+.param tx1  = {40u + tramp + tslow}
 .param tf1  = {tx1 + 61u + 2 * tslow}
 .param tc2  = {tf1 + 21u}
-.param tc3  = {tc2 + 33u + 2 * tslow}
-.param tx3  = {tc3 + 50u + tslow}
-.param tend = {tx3 + 60u}
+.param tc3  = {tc2 + 35u + 4 * tslow}
+.param tx3  = {tc3 + 40u + tramp + tslow}
+.param tend = {tx3 + 140u}
 
 * time marks read by the control section
 Vtx1  mtx1  0     {tx1}
@@ -36,10 +41,11 @@ Vtend mtend 0     {tend}
 Vrect vrect 0     {vdd}
 Vzero zero  0     0
 
-* VP of Xmain and Xs2, each through its own current sensor:
+* VP of Xmain through its current sensor:
 *   0 to 40 us   VP at 0 V arms the channel, with 20 us each side of Xmain's
 *                ZCO rise.
-*   40 to 50 us  VP ramps to 10 mV below VRECT, where the comparator stays low.
+*   from 40 us   VP ramps in tramp to 10 mV below VRECT, where the comparator
+*                stays low.
 *   cycle 1      VP rises through VRECT at the element's rate. At tx1 + 5 us,
 *                after the latest turn-on, it dips to 20 mV below VRECT for
 *                2 us, long enough for a comparator fall, and is 20 mV above
@@ -51,38 +57,67 @@ Vzero zero  0     0
 *                falls through VRECT at the element's rate.
 *   cycle 2      VP rests 100 mV below VRECT, which is not low, for 20 us,
 *                rises through VRECT at the element's rate, holds 20 mV above
-*                for 20 us and falls to 0 V in 10 us.
+*                for 20 us, falls through VRECT at the element's rate and
+*                then to 0 V in 10 us. A faster fall through VRECT drives
+*                the capacitance of VP with more current than the switch
+*                test allows an open switch.
 *   cycle 3      VP at 0 V for 40 us arms the channel again. VP rises as in
 *                cycle 1, and at tx3 + 5 us, after the latest turn-on and
 *                before the shortest blanking time can end, falls to 50 mV
 *                below VRECT and holds there for 55 us, past the longest.
-* A run lasts about 315 us at VRECT = 1.2 V and 290 us at 3.3 V.
-Vvp   vpd   0     PWL(0 0 40u 0 50u {vdd - 10m}
+*                Then the comparator chatters once: VP rises in 10 us to
+*                20 mV above VRECT and holds for 45 us, longer than any
+*                blanking time, and falls in 10 us to 20 mV below, all while
+*                ZCO is high. Faster edges drive the capacitance of VP with
+*                more current than the switch test allows an open switch.
+* A run lasts about 585 us at VRECT = 1.2 V and 555 us at 3.3 V.
+Vvp   vpd   0     PWL(0 0 40u 0 {40u + tramp} {vdd - 10m}
 +                     {tx1 + 5u} {vdd + rise5} {tx1 + 5.2u} {vdd - 20m}
 +                     {tx1 + 7u} {vdd - 20m} {tx1 + 7.2u} {vdd + 20m}
 +                     {tx1 + 60u} {vdd + 20m} {tx1 + 61u} {vdd + 10m}
 +                     {tf1} {vdd - 10m} {tf1 + 1u} {vdd - 100m}
 +                     {tc2} {vdd - 100m} {tc2 + 2u} {vdd - 10m}
 +                     {tc2 + 2u + 2 * tslow} {vdd + 10m} {tc2 + 3u + 2 * tslow} {vdd + 20m}
-+                     {tc2 + 23u + 2 * tslow} {vdd + 20m} {tc3} 0
-+                     {tc3 + 40u} 0 {tc3 + 50u} {vdd - 10m}
-+                     {tx3 + 5u} {vdd + rise5} {tx3 + 5.2u} {vdd - 50m} {tend} {vdd - 50m})
++                     {tc2 + 23u + 2 * tslow} {vdd + 20m} {tc2 + 24u + 2 * tslow} {vdd + 10m}
++                     {tc2 + 24u + 4 * tslow} {vdd - 10m} {tc2 + 25u + 4 * tslow} {vdd - 100m}
++                     {tc3} 0
++                     {tc3 + 40u} 0 {tc3 + 40u + tramp} {vdd - 10m}
++                     {tx3 + 5u} {vdd + rise5} {tx3 + 5.2u} {vdd - 50m}
++                     {tx3 + 60u} {vdd - 50m} {tx3 + 70u} {vdd + 20m}
++                     {tx3 + 115u} {vdd + 20m} {tx3 + 125u} {vdd - 20m} {tend} {vdd - 20m})
 Vip1  vpd   vp1   0
-Vip2  vpd   vp2   0
+
+* VP of Xs2, the same 0.3 us later. With both channels switching in the same
+* step, ngspice stopped on a time step too small at some corners.
+Vvp2  vpd2  0     PWL(0 0 40u 0 {40u + tramp} {vdd - 10m}
++                     {tx1 + 5u} {vdd + rise5} {tx1 + 5.2u} {vdd - 20m}
++                     {tx1 + 7u} {vdd - 20m} {tx1 + 7.2u} {vdd + 20m}
++                     {tx1 + 60u} {vdd + 20m} {tx1 + 61u} {vdd + 10m}
++                     {tf1} {vdd - 10m} {tf1 + 1u} {vdd - 100m}
++                     {tc2} {vdd - 100m} {tc2 + 2u} {vdd - 10m}
++                     {tc2 + 2u + 2 * tslow} {vdd + 10m} {tc2 + 3u + 2 * tslow} {vdd + 20m}
++                     {tc2 + 23u + 2 * tslow} {vdd + 20m} {tc2 + 24u + 2 * tslow} {vdd + 10m}
++                     {tc2 + 24u + 4 * tslow} {vdd - 10m} {tc2 + 25u + 4 * tslow} {vdd - 100m}
++                     {tc3} 0
++                     {tc3 + 40u} 0 {tc3 + 40u + tramp} {vdd - 10m}
++                     {tx3 + 5u} {vdd + rise5} {tx3 + 5.2u} {vdd - 50m}
++                     {tx3 + 60u} {vdd - 50m} {tx3 + 70u} {vdd + 20m}
++                     {tx3 + 115u} {vdd + 20m} {tx3 + 125u} {vdd - 20m} {tend} {vdd - 20m}) td=0.3u
+Vip2  vpd2  vp2   0
 
 * ZCO of Xmain: low to 20 us, so ZC must hold its .ic, then high from before
 * the rise of cycle 1 to 10 us after the end of its fall (K1), and again from
-* 10 us into the arming of cycle 3 to 50 us after tx3. Xs2's ZCO is high from
-* the start (S2) and then follows Xmain's.
+* 10 us into the arming of cycle 3 to the end. Xs2's ZCO is high from the
+* start (S2) and then follows Xmain's.
 Vzco1 zco1  0     PWL(0 0 20u 0 20.1u {vdd} {tf1 + 10u} {vdd} {tf1 + 10.1u} 0
-+                     {tc3 + 10u} 0 {tc3 + 10.1u} {vdd} {tx3 + 50u} {vdd} {tx3 + 50.1u} 0)
++                     {tc3 + 10u} 0 {tc3 + 10.1u} {vdd})
 Vzco2 zco2  0     PWL(0 {vdd} {tf1 + 10u} {vdd} {tf1 + 10.1u} 0
-+                     {tc3 + 10u} 0 {tc3 + 10.1u} {vdd} {tx3 + 50u} {vdd} {tx3 + 50.1u} 0)
++                     {tc3 + 10u} 0 {tc3 + 10.1u} {vdd})
 
 * VP of Xk2, armed and risen as in cycle 1, then down to 0 V within 1 us from
 * tx1 + 5 us, while its latch still holds the switch on through the blanking
 * time (K2)
-Vvpk  vpkd  0     PWL(0 0 40u 0 50u {vdd - 10m}
+Vvpk  vpkd  0     PWL(0 0 40u 0 {40u + tramp} {vdd - 10m}
 +                     {tx1 + 5u} {vdd + rise5} {tx1 + 6u} 0 {tend} 0)
 Vipk  vpkd  vpk   0
 
@@ -94,6 +129,14 @@ Czc1  zc1   0     10f
 Czc2  zc2   0     10f
 Czck  zck   0     10f
 .ic v(zc1)={vdd} v(zc2)={vdd}
+
+* The operating point of three channels at ss_cold and 1.2 V needed ngspice's
+* transient fallback, which drops the .ic, so a switch also holds both ZC at
+* VRECT for the first microsecond.
+Vset  set   0     PWL(0 1 1u 1 1.1u 0)
+Sset1 zc1   vrect set 0 hold
+Sset2 zc2   vrect set 0 hold
+.model hold sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
 * switch state of Xmain and Xs2, 0 V off and 1 V on
 Bdv1  dv1   0     V = v(vp1) - v(vrect)
@@ -115,6 +158,12 @@ Con2  on2   0     1p
 * switch's capacitances through the VP source rang from step to step by its
 * full value after the gate moved, which read as the switch turning off.
 .option method=gear
+
+* The latches' nodes hold charges of a few fC, below the default chgtol of
+* 10 fC, so the time step was not held at their edges, and steps of 20 ns
+* to 100 ns across a comparator edge let a latch settle in its other state.
+* A chgtol of 0.1 fC and a trtol of 1 hold the step at those edges.
+.option trtol=1 chgtol=1e-16
 
 .control
 let tx1  = @vtx1[dc]
@@ -175,4 +224,16 @@ let vp_low_ua  = -vp_low * 1e6
 echo "blank_us = $&blank_us"
 echo "turn_on_us = $&turn_on_us"
 echo "vp_low_ua = $&vp_low_ua"
+
+* The driver's delay runs from the comparator's output leaving the lowest
+* tenth of VRECT to the switch's gate reaching it, where the switch is fully
+* on. Both are nets of the channel, so they need labels in its layout.
+let tenth = v(vrect)[0] / 10
+meas tran cmp_first  when v(xmain.cmp)=$&tenth rise=1 from=$&from1
+meas tran gate_first when v(xmain.gate)=$&tenth fall=1 from=$&from1
+let driver_us = (gate_first - cmp_first) * 1e6
+echo "driver_us = $&driver_us"
+
+* Xmain's ports for the datasheet's picture, in the run's folder
+wrdata sequence_waves.txt v(vp1) v(vrect) v(zco1) v(zc1) v(on1)
 .endc

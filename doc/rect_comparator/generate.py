@@ -129,23 +129,12 @@ def read_config(path=CONFIG):
 
 
 def read_record(path=SWEEP):
-    try:
-        loaded = sweep.load(path)
-    except sweep.SweepError as error:
-        raise DatasheetError(str(error)) from None
-    found = [record for kind, record in loaded if kind == CELL]
-    if len(found) != 1:
-        raise DatasheetError(f"{path} holds {len(found)} {CELL} records, not one")
-    return found[0]
+    return datasheet.read_record(path, CELL)
 
 
 def judged_netlist(record, report):
-    """The record's netlist, which must be the one that the run judged."""
-    text = rect_comparator.netlist(record)
-    if not datasheet.judged(report, NETLIST, text.encode()):
-        raise DatasheetError(f"record {record.name} renders a netlist other than the one "
-                             f"that the run judged; run make {TARGET} again")
-    return text
+    return datasheet.judged_netlist(report, NETLIST, rect_comparator.netlist(record), record.name,
+                                    TARGET)
 
 
 # ----------------------------------------------------------------------------

@@ -2,10 +2,10 @@
 # rect_comparator.py : folded-cascode comparator of the rectifier channel
 # ============================================================================
 
-from dataclasses import dataclass, fields
+from dataclasses import dataclass
 
 from mekal import tech
-from mekal.devices import mos
+from mekal.circuits import sizing
 from mekal.netlist import render
 from mekal.primitives import current_mirror, diff_pair
 
@@ -103,40 +103,14 @@ class RectComparator:
     kit: str = tech.KIT
 
     def __post_init__(self):
-        tech.check_kit(self.kit)
-        for field in fields(self):
-            if field.name in ("name", "kit"):
-                continue
-            value = getattr(self, field.name)
-            if field.type is int:
-                tech.check_count(field.name, value)
-            else:
-                tech.check_length(field.name, value)
-        for prefix, kind in DEVICES.items():
-            self.check_device(prefix, kind)
-        if self.reference_ratio < 2:
-            raise tech.RuleError(f"reference_ratio: {self.reference_ratio}; the reference "
-                                 f"needs a ratio of 2 or more to have a current")
-        if self.resistor_w < tech.rule("Rhi.a") - 1e-9:
-            raise tech.RuleError(f"resistor_w: {self.resistor_w} um is under "
-                                 f"{tech.rule('Rhi.a')} um (Rhi.a)")
-        if self.resistor_l < self.resistor_w - 1e-9:
-            raise tech.RuleError(f"resistor_l: {self.resistor_l} um is shorter than its width")
+        sizing.check_values(self)
+        sizing.check_devices(self, DEVICES)
+        sizing.check_reference(self)
         self.pair
         self.load
 
-    def check_device(self, prefix, kind):
-        model = tech.MOS_MODELS[kind]
-        w = getattr(self, f"{prefix}_w")
-        l = self.length(prefix)
-        least_w = tech.DEVICE_MIN_W[model]
-        if w < least_w - 1e-9:
-            raise tech.RuleError(f"{prefix}_w: {w} um is under {least_w} um, the least W "
-                                 f"of {model}")
-        least_l = mos.least_l(model)
-        if l < least_l - 1e-9:
-            raise tech.RuleError(f"{prefix}_l: {l} um is under {least_l} um, the least L "
-                                 f"of {model} ({tech.DEVICE_MIN_L_RULE[model]})")
+    def width(self, prefix):
+        return getattr(self, f"{prefix}_w")
 
     def length(self, prefix):
         return getattr(self, f"{COPIES.get(prefix, prefix)}_l")
@@ -165,12 +139,7 @@ class RectComparator:
 
     def size(self, prefix, times=1):
         """w= and l= of a device, its width times a factor."""
-        w = tech.snap(getattr(self, f"{prefix}_w") * times)
-        return f"w={number(w)}u l={number(self.length(prefix))}u"
-
-
-def number(value):
-    return f"{tech.snap(value):.3f}".rstrip("0").rstrip(".")
+        return sizing.size(self.width(prefix) * times, self.length(prefix))
 
 
 # ----------------------------------------------------------------------------

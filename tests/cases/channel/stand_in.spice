@@ -97,8 +97,9 @@ Bzc   0     ZC    I = drive * (v(toff) * (v(VRECT,VSS) - v(ZC,VSS))
 +                     + 1u * (v(VRECT,VSS) * step(v(ZC,VSS) - v(VRECT,VSS) / 2, 0.02) - v(ZC,VSS))
 Czc   ZC    0     {cl}
 
-* switch, held off while VP is low
+* switch, held off while VP is low, and its gate as a driver would drive it
 Bsw   VP    VRECT I = v(VP,VRECT) * (v(g) * (1 - holdoff * v(low)) / ron + 1 / roff)
+Bgate gate  VSS   V = v(VRECT,VSS) * (1 - v(g) * (1 - holdoff * v(low)))
 
 * supply: base, VP-low detector, comparator high, blanking timer running
 Bsup  VRECT VSS   I = ibase + iarm * v(low) + icmp * v(c) + iblank * v(g) * (1 - v(d))

@@ -45,16 +45,16 @@ test dependencies. CI runs both through `.ci/run`, which also prints
 | `mekal/place.py` | common-centroid and interdigitated finger orders |
 | `mekal/route.py` | Manhattan router, Metal2 across and Metal3 up and down |
 | `mekal/primitives/` | diff pair, guard rings, cascoded current mirror, switch and MIM cap array |
-| `mekal/circuits/` | the rectifier's cells, drawn from the primitives (the comparator, schematic only so far) |
+| `mekal/circuits/` | the rectifier's cells, drawn from the primitives (the comparator, the latch and one channel, schematic only so far) |
 | `mekal/templates/` | one SPICE template per generator |
 | `mekal/data/` | on-current per width of the hv switches, written by `benches/switch/characterise.py` |
 | `mekal/verify/` | own layout checks (`mekal ring-check`, `mekal check`) |
 | `mekal/measure/` | ngspice bench runs and own measurements |
 | `designs/primitives/sweep.toml` | the records of the release 0.1 primitives |
-| `designs/rectifier/` | the record of the rectifier's comparator, and the crossings configuration run outside CI |
+| `designs/rectifier/` | the records of the rectifier's comparator, latch and channel, and the crossings configuration run outside CI |
 | `benches/` | ngspice decks held to the specification |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
-| `doc/` | the datasheets of the primitives (`doc/primitives.rst`) and of the comparator (`doc/rect_comparator.rst`), and the design review |
+| `doc/` | the datasheets of the primitives (`doc/primitives.rst`), the comparator (`doc/rect_comparator.rst`) and the channel (`doc/rect_channel.rst`), and the design review |
 
 `mekal build SWEEP` writes `build/gds/NAME.gds` and `build/spice/NAME.spice`
 for every record of a sweep file, and writes nothing when any record breaks a
@@ -81,6 +81,11 @@ and pictures of `doc/primitives/` from that run with
 `make comparator-datasheet` runs `signoff run signoff/rectifier.toml`, keeps
 its output, and writes the tables of `doc/rect_comparator/` with
 `doc/rect_comparator/generate.py`.
+
+`doc/rect_channel.rst` is the datasheet of one rectifier channel.
+`make channel-datasheet` runs `signoff run signoff/rectifier.toml`, keeps its
+output, and writes the tables and the picture of `doc/rect_channel/` with
+`doc/rect_channel/generate.py`.
 
 `doc/rect_comparator/crossings.rst` gives the comparator's delay, systematic
 offset and supply current at the corner crossings that CI does not run.
