@@ -138,6 +138,32 @@ def judged(report, key, data):
     return hashlib.sha256(data).hexdigest() == digest
 
 
+@dataclass(frozen=True)
+class Config:
+    corners: dict           # corner name: its supply in V, in the limits' order
+    rows: list              # (origin, [[spec]] table), locked rows first
+    benches: dict           # bench name: deck path
+
+
+def read_config(path, cell=None):
+    """Corners, rows and benches of a configuration, the rows of one cell if named."""
+    data = load_toml(path)
+    if "include" not in data:
+        raise DatasheetError(f"{path} includes no limits file")
+    limits = load_toml(ROOT / data["include"])
+    corners = {corner["name"]: float(corner["vdd"]) for corner in limits.get("corner", [])}
+    if not corners:
+        raise DatasheetError(f"{path}: its limits name no corner")
+    rows = [("locked", row) for row in limits.get("spec", [])] + \
+        [("project", row) for row in data.get("spec", [])]
+    if cell is not None:
+        rows = [(origin, row) for origin, row in rows if row.get("cell") == cell]
+        if not rows:
+            raise DatasheetError(f"{path} and its limits hold no row of {cell}")
+    benches = {bench["name"]: bench.get("deck", "") for bench in data.get("bench", [])}
+    return Config(corners, rows, benches)
+
+
 def read_record(path, kind):
     """The one record of a kind in a sweep file."""
     try:

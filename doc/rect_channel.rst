@@ -85,10 +85,10 @@ The table below gives each state's meaning and the conditions that set and clear
      - arm is clear
      - ZCO is high, arm is set and ton is clear
 
-Every NAND of a latch has its feedback input at the top of its NMOS stack, so an input that switches below it shares no charge with the held output.
+Every NAND of a latch has its feedback input at the top of its NMOS stack, so while that NAND's output is held high, the off feedback device parts it from the stack's inner nodes.
 ZC is set by the level of arm rather than by the edge of the end of conduction, so its set and its clear can never act together.
 The clear of ZC waits for ton rather than for the inverse of on, because on falls one gate after arm at the end of every conduction while ZCO is still high (review case K1).
-Before ton was added, a run of the sequence bench at ff_hot, 3.3 V counted one ZC rise and one fall more than a correct channel gives, and the runs after it counted none.
+Before ton was added, a scratch run of the sequence bench at ff_hot, 3.3 V on 2026-12-21 (not kept) counted one ZC rise and one fall more than a correct channel gives, and the signoff runs of bce01b6 and 146bfe1 counted none.
 
 The states of one half cycle follow each other as shown below.
 
@@ -159,7 +159,7 @@ The other, switched on with on, feeds the follower XTA, whose gate is XTB's and 
 XTA carries the whole source current while c lies below t, and its drain tr rises once c reaches t, because XTA is then matched to XTB at the same current and the same source voltage.
 The capacitor is charged with the current that the threshold drives through the resistor, so the time to reach it is the resistor times the capacitor, whatever the reference current and the devices' thresholds.
 The trip lags the crossing of t, because XTA's current falls off over a few thermal voltages of c, and the lag adds 9 % at 1.2 V and 13 % at 3.3 V (section 4).
-The spread of the blanking time over the corners is the spread of rhigh and cap_cmim, 0.54 to 1.59 times the typical product from the kit's corners, so the timer is centred at about 21 us at tt.
+The spread of the blanking time over the corners is the spread of rhigh and cap_cmim, 0.54 to 1.59 times the typical product (scratch runs of the kit's models at ff_hot and ss_cold on 2026-12-21, not kept), so the timer is centred at about 21 us at tt (section 4).
 XTB's branch runs always, so its gate is settled when the timer starts, and the timed branch draws current only while on is set and c lies below t.
 A Schmitt trigger at the comparator's input or at tr was tried and removed, because the runs of the sequence bench stopped on a time step too small more often with it.
 
@@ -168,7 +168,7 @@ A Schmitt trigger at the comparator's input or at tr was tried and removed, beca
 
 The driver is an inverter followed by a NAND of 0.6 um and 1.2 um devices whose second input is VP itself.
 GATE is therefore high, and the switch off, whenever VP lies below an NMOS threshold, without waiting for the detector (review case K2).
-Before the NAND took VP, the detector alone left the switch on for more than 1 us after VP reached 0 V at ss_cold, 3.3 V, and Xk2 of the sequence bench drew 171 uA from VRECT through it.
+Before the NAND took VP, the detector alone left the switch on for more than 1 us after VP reached 0 V at ss_cold, 3.3 V, and Xk2 of the sequence bench drew 171 uA from VRECT through it (``signoff sim`` of that netlist on 2026-12-21, not kept).
 The switch's gate reaches a tenth of VRECT within 30 ns of the comparator's output leaving its lowest tenth at every corner (section 4).
 
 3 Benches
@@ -194,7 +194,7 @@ VP rises from 0 V to 10 mV below VRECT in 100 us, ten times faster than an eleme
 3.3 Simulator settings
 ^^^^^^^^^^^^^^^^^^^^^^
 
-The channel's benches are stiff for ngspice, and the settings below were chosen by runs rather than by analysis.
+The channel's benches are stiff for ngspice, and the settings below were chosen by scratch runs on 2026-12-21 (not kept) rather than by analysis.
 The latches' nodes hold charges of a few fC, below ngspice's default chgtol of 10 fC, and with the default tolerances steps of 20 ns to 100 ns across a comparator edge let a latch settle in its other state.
 Both benches therefore run with Gear integration, trtol = 1 and chgtol = 0.1 fC.
 The operating point of the sequence bench's three channels at ss_cold, 1.2 V needed ngspice's transient fallback, which drops the .ic of ZC, so a switch also holds both ZC at VRECT for the first microsecond.
@@ -232,7 +232,7 @@ The picture below shows Xmain's ports through the sequence bench at tt, VRECT = 
 ``tests/test_channel.py`` compares two figures with estimates from the circuit's own values at tt.
 The blanking time of the latch alone, driven at its ports, is compared with the capacitor's charge at the threshold over the current that the threshold drives through the resistor, which is the resistor times the capacitor.
 The quiescent current at VP = 0 V is compared with the sum of the comparator's and the latch's supply currents, each simulated alone with the levels that they see in the channel.
-The table below gives the figures of the run of that test on 2026-12-21.
+The table below gives the figures of the run of that test on 2026-12-21, on the netlists that commit bce01b6 renders.
 
 .. list-table::
    :header-rows: 1
@@ -280,6 +280,6 @@ Whether the locked fault of the layout (the transitions rows of the bridge's noi
 
 - The layout of the latch and the channel, and the rows held on it.
 - The stops of ngspice at comparator edges at 3.3 V (section 3.3).
-- The supply current at VRECT = 1.2 V exceeds the plan's budget of 0.5 uA at ff_hot (section 4), because the comparator alone draws 0.40 uA to 0.49 uA there.
+- The supply current at VRECT = 1.2 V exceeds the plan's budget of 0.5 uA at ff_hot (section 4), because the comparator alone draws 0.40 uA to 0.49 uA there (its supply rows in the same run).
 - The planted open feedback does not make ZC rise twice in a cycle (section 6).
 - The comparator's output is high while VRECT ramps until its reference starts (review case F3 of the comparator). VP low holds the switch off through the driver, but a start-up run of the bridge is still to be made.

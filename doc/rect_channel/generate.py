@@ -18,11 +18,10 @@ import klayout.db as db                                    # noqa: E402
 import klayout.lay as lay                                  # noqa: E402
 import numpy as np                                         # noqa: E402
 
-from mekal import sweep                                    # noqa: E402
 from mekal.circuits import rect_channel, rect_latch        # noqa: E402
 
 import datasheet                                           # noqa: E402
-from datasheet import (DatasheetError, limit_text, list_table, load_toml,  # noqa: E402
+from datasheet import (DatasheetError, limit_text, list_table,  # noqa: E402
                        margin, number, plain, split_where)
 
 CELL      = "rect_channel"
@@ -118,28 +117,8 @@ def read_run(build):
     return datasheet.read_run(build, RUN_NAME, READ_CHECKS, TARGET, OUTPUTS)
 
 
-@dataclass(frozen=True)
-class Config:
-    corners: dict           # corner name: its supply in V, in the limits' order
-    rows: list              # (origin, [[spec]] table) of the channel, locked rows first
-    benches: dict           # bench name: deck path
-
-
 def read_config(path):
-    data = load_toml(path)
-    if "include" not in data:
-        raise DatasheetError(f"{path} includes no limits file")
-    limits = load_toml(ROOT / data["include"])
-    corners = {corner["name"]: float(corner["vdd"]) for corner in limits.get("corner", [])}
-    if not corners:
-        raise DatasheetError(f"{path}: its limits name no corner")
-    rows = [("locked", row) for row in limits.get("spec", [])] + \
-        [("project", row) for row in data.get("spec", [])]
-    rows = [(origin, row) for origin, row in rows if row.get("cell") == CELL]
-    if not rows:
-        raise DatasheetError(f"{path} and its limits hold no row of {CELL}")
-    benches = {bench["name"]: bench.get("deck", "") for bench in data.get("bench", [])}
-    return Config(corners, rows, benches)
+    return datasheet.read_config(path, CELL)
 
 
 def read_record(path):

@@ -14,11 +14,11 @@ for folder in (ROOT, ROOT / "doc"):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
-from mekal import sweep, tech                              # noqa: E402
+from mekal import tech                                     # noqa: E402
 from mekal.circuits import rect_comparator                 # noqa: E402
 
 import datasheet                                           # noqa: E402
-from datasheet import (DatasheetError, limit_text, list_table, load_toml,  # noqa: E402
+from datasheet import (DatasheetError, limit_text, list_table,  # noqa: E402
                        margin, number)
 
 CELL      = "rect_comparator"
@@ -107,25 +107,8 @@ def read_run(build):
     return datasheet.read_run(build, RUN_NAME, READ_CHECKS, TARGET, OUTPUTS)
 
 
-@dataclass(frozen=True)
-class Config:
-    corners: dict           # corner name: its supply in V, in the limits' order
-    rows: list              # (origin, [[spec]] table), locked rows first
-    benches: dict           # bench name: deck path
-
-
 def read_config(path=CONFIG):
-    data = load_toml(path)
-    if "include" not in data:
-        raise DatasheetError(f"{path} includes no limits file")
-    limits = load_toml(ROOT / data["include"])
-    corners = {corner["name"]: float(corner["vdd"]) for corner in limits.get("corner", [])}
-    if not corners:
-        raise DatasheetError(f"{path}: its limits name no corner")
-    rows = [("locked", row) for row in limits.get("spec", [])] + \
-        [("project", row) for row in data.get("spec", [])]
-    benches = {bench["name"]: bench.get("deck", "") for bench in data.get("bench", [])}
-    return Config(corners, rows, benches)
+    return datasheet.read_config(path)
 
 
 def read_record(path=SWEEP):

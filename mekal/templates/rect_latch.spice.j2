@@ -50,8 +50,9 @@ XTZ1 c    onb  VSS  VSS  sg13_hv_nmos {{ record.size("timer_reset") }} ng=1 m=1
 XTZ2 tr   onb  VSS  VSS  sg13_hv_nmos {{ record.size("timer_reset") }} ng=1 m=1
 {{- inverter("T1", "trb", "tr", record.size("timer_n"), record.size("timer_p")) }}
 {{- inverter("T2", "done", "trb", record.size("logic_n"), record.size("logic_p")) }}
-* Latch. Each NAND's feedback input is at the top of its stack, so an input
-* that switches below it shares no charge with the held output.
+* Latch. Each latch NAND's feedback input is at the top of its stack, so
+* while that NAND's output is held high the off feedback device parts it
+* from the nodes below.
 {{- inverter("C1", "cmpb", "CMP", record.size("logic_n"), record.size("logic_p")) }}
 {{- inverter("C2", "cmpt", "cmpb", record.size("logic_n"), record.size("logic_p")) }}
 * end of conduction: on, the blanking time over and CMP low
