@@ -34,8 +34,9 @@ setup: $(BIN)/mekal
 build: setup
 	for sweep in $(SWEEPS); do $(BIN)/mekal build $$sweep || exit 1; done
 
+# one worker for each core that this process may use
 test: setup
-	$(BIN)/pytest
+	$(BIN)/pytest -n auto
 
 # closure, well and label of every ring record, which LVS does not judge
 rings: build

@@ -168,7 +168,7 @@ A Schmitt trigger at the comparator's input or at tr was tried and removed, beca
 
 The driver is an inverter followed by a NAND of 0.6 um and 1.2 um devices whose second input is VP itself.
 GATE is therefore high, and the switch off, whenever VP lies below an NMOS threshold, without waiting for the detector (review case K2).
-Before the NAND took VP, the detector alone left the switch on for more than 1 us after VP reached 0 V at ss_cold, 3.3 V, and Xk2 of the sequence bench drew 171 uA from VRECT through it (``signoff sim`` of that netlist on 2026-12-21, not kept).
+Before the NAND took VP, the detector alone left the switch on for more than 1 us after VP reached 0 V at ss_cold, 3.3 V, and the hold-off case, then a third channel of the sequence bench, drew 171 uA from VRECT through it (``signoff sim`` of that netlist on 2026-12-21, not kept).
 The switch's gate reaches a tenth of VRECT within 30 ns of the comparator's output leaving its lowest tenth at every corner (section 4).
 
 3 Benches
@@ -183,22 +183,35 @@ At VRECT + 50 mV the VP source must show the switch on, and at VP = 0 V the VREC
 3.2 Sequence
 ^^^^^^^^^^^^
 
-``benches/rect_channel/sequence.sp`` drives three channels from one VRECT source and reads each switch from the current into its VP port.
+``benches/rect_channel/sequence.sp`` drives two channels from one VRECT source and reads each switch from the current into its VP port.
 The channel Xmain runs through arming, a rise with a dip 5 us after it, a fall, a rise while disarmed, a rise with ZCO high from before the rise to after the fall, a start with the comparator low when the blanking time ends, and a chattering comparator after that conduction.
 Xs2 follows the same VP 0.3 us later and starts with ZC and ZCO both high (review case S2).
-Xk2 is armed, rises and is then pulled to 0 V while its latch still holds the switch on (K2).
-The bench prints the counts of turn-ons and ZC edges of Xmain and Xs2, the blanking time, the time from VP crossing VRECT to the switch on, the driver's delay and the current out of Xk2's VP.
+The bench prints the counts of turn-ons and ZC edges of both channels, the blanking time, the time from VP crossing VRECT to the switch on and the driver's delay.
 
 VP rises from 0 V to 10 mV below VRECT in 100 us, ten times faster than an element but no faster, because the comparator's first stage collapses while VP is at 0 V and recovers at about 30 mV/us at 3.3 V (in runs of the comparator alone on 2026-12-21 at tt, 3.3 V, a rise of 10 us left it to trip only at 20 mV above VRECT, or not at all).
 
-3.3 Simulator settings
+3.3 Hold-off
+^^^^^^^^^^^^
+
+``benches/rect_channel/holdoff.sp`` arms one channel, lets VP rise through VRECT as in the first cycle of the sequence bench, and pulls VP to 0 V within 1 us, 5 us after the crossing, while the latch still holds the switch on (review case K2).
+It prints the mean current out of VP from 7 us to 8.5 us after the crossing, and only if the current into VP 4.5 us after the crossing showed the switch on.
+The case was a third channel of the sequence bench before, whose devices were then simulated over the whole sequence, while a bench of its own simulates them only until its figure is read.
+
+3.4 Simulator settings
 ^^^^^^^^^^^^^^^^^^^^^^
 
 The channel's benches are stiff for ngspice, and the settings below were chosen by scratch runs on 2026-12-21 (not kept) rather than by analysis.
 The latches' nodes hold charges of a few fC, below ngspice's default chgtol of 10 fC, and with the default tolerances steps of 20 ns to 100 ns across a comparator edge let a latch settle in its other state.
-Both benches therefore run with Gear integration, trtol = 1 and chgtol = 0.1 fC.
-The operating point of the sequence bench's three channels at ss_cold, 1.2 V needed ngspice's transient fallback, which drops the .ic of ZC, so a switch also holds both ZC at VRECT for the first microsecond.
+The benches therefore run with Gear integration, trtol = 1 and chgtol = 0.1 fC.
+The operating point of the sequence bench at ss_cold, 1.2 V, then with three channels, needed ngspice's transient fallback, which drops the .ic of ZC, so a switch also holds both ZC at VRECT for the first microsecond.
 With Xmain and Xs2 switching in the same step, ngspice stopped on a time step too small at one 3.3 V corner or another in most of the settings tried, so Xs2 follows 0.3 us later.
+
+The sequence and hold-off benches take a largest time step of 250 ns, which limits only the holds and ramps, because every edge of a channel sets its own step.
+Against the former sequence bench, with the hold-off case as a third channel and a largest step of 50 ns, the counts were equal and blank_us, turn_on_us and driver_us were within 0.6 % at all six points (``signoff sim`` runs on 2026-12-21 of commit 68df653 and of this change).
+The sequence bench at tt, 1.2 V and ss_cold, 1.2 V with a tenth of reltol and a quarter of the largest step gave the same counts, blank_us of 21.382 us against 21.257 us (0.6 %) and 34.131 us against 34.125 us, turn_on_us within 0.05 % and driver_us within 0.2 ns.
+The hold-off bench at tt, 1.2 V gave -0.000213 uA against -0.000214 uA in the same test.
+Other largest steps are a hazard.
+With 150 ns and 200 ns ngspice stopped on a time step too small at ff_hot, 3.3 V, at the comparator's reference node nb while its output fell, and with the third channel in the deck 500 ns stopped at tt, 3.3 V and 1 us let a latch settle in its other state at ff_hot, 1.2 V.
 The stops were always at a comparator edge at 3.3 V, named a node of the comparator's reference or of the latch's first gates, and moved from corner to corner with small changes of the netlist or the options, so they are a weakness of the simulation of this netlist that the next release must settle before the extracted runs.
 
 4 Figures
@@ -269,8 +282,9 @@ The comparator's devices are listed in its own datasheet, and the switch is the 
 ---------------
 
 ``tests/faults/latch_feedback_open.patch`` leaves out the wire from arm to the NAND that drives armb and ties that gate to VDD.
-The sequence bench at tt, 1.2 V on the patched copy must count more turn-ons than the correct channel's four, which ``tests/test_channel.py`` checks.
-The plan expects an open feedback to pass the comparator's chatter to ZC, so the same test also asks for more than four ZC rises.
+``tests/test_channel.py`` runs ``tests/cases/channel/open_feedback.sp`` at tt, 1.2 V, a deck of one channel that conducts once, sees VP rise through VRECT again without a low level, is armed again, conducts once more and then sees its comparator chatter with ZCO high.
+The correct channel turns on twice and sets ZC twice there, and the patched copy must count more turn-ons.
+The plan expects an open feedback to pass the comparator's chatter to ZC, so the same test also asks for more than two ZC rises.
 That case fails and is listed as a miss in ``signoff/pending``, because the clear of ZC waits for ton, which only VP held low resets, so ZC rises once a cycle even while the channel conducts again at every comparator rise.
 No other single feedback wire of this latch makes ZC rise twice in a cycle either, because each of them leaves ton or arm to hold ZC's clear off.
 Whether the locked fault of the layout (the transitions rows of the bridge's noisy bench) catches a latch with one feedback wire left out is therefore open, and section 7 lists it.
@@ -279,7 +293,7 @@ Whether the locked fault of the layout (the transitions rows of the bridge's noi
 ------------
 
 - The layout of the latch and the channel, and the rows held on it.
-- The stops of ngspice at comparator edges at 3.3 V (section 3.3).
+- The stops of ngspice at comparator edges at 3.3 V (section 3.4).
 - The supply current at VRECT = 1.2 V exceeds the plan's budget of 0.5 uA at ff_hot (section 4), because the comparator alone draws 0.40 uA to 0.49 uA there (its supply rows in the same run).
 - The planted open feedback does not make ZC rise twice in a cycle (section 6).
 - The comparator's output is high while VRECT ramps until its reference starts (review case F3 of the comparator). VP low holds the switch off through the driver, but a start-up run of the bridge is still to be made.

@@ -226,9 +226,20 @@ def test_quiescent_at_vp_low_against_its_parts(tmp_path):
 # ----------------------------------------------------------------------------
 
 
+OPEN_FEEDBACK = ("switch_on_count", "zc_rise_count")
+
+# turn-ons and ZC rises of a correct channel in the open-feedback deck
+CORRECT_COUNT = 2
+
+
+def open_feedback_run(netlist, folder):
+    """The short open-feedback deck at tt and 1.2 V."""
+    return run(CASES / "open_feedback.sp", netlist, folder, 1.2, OPEN_FEEDBACK)
+
+
 @pytest.fixture(scope="module")
 def open_feedback(tmp_path_factory):
-    """The sequence bench at 1.2 V on a copy whose armed latch has its feedback open."""
+    """The open-feedback deck on a copy whose armed latch has its feedback open."""
     folder = tmp_path_factory.mktemp("fault")
     for name in ("mekal", "designs"):
         shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
@@ -242,17 +253,23 @@ def open_feedback(tmp_path_factory):
     assert build.returncode == 0, build.stderr
     netlist = (folder / "build" / "spice" / "rect_channel.spice").read_text()
     assert "deliberate test bug" in netlist
-    return run(BENCHES / "sequence.sp", netlist, folder / "run", 1.2,
-               ("switch_on_count", "zc_rise_count", "zc_fall_count"))
+    return open_feedback_run(netlist, folder / "run")
+
+
+def test_open_feedback_deck_counts_a_correct_channel(tmp_path):
+    kind, channel = records()["rect_channel"]
+    figures = open_feedback_run(rect_channel.netlist(channel), tmp_path / "run")
+    print(f"\ncorrect channel: {figures}")
+    assert figures == {name: CORRECT_COUNT for name in OPEN_FEEDBACK}
 
 
 def test_open_feedback_conducts_again(open_feedback):
-    # cycle 2's rise and the chatter of cycle 3 turn each channel on again
+    # cycle 2's rise and the chatter turn the channel on again
     print(f"\nopen feedback: {open_feedback}")
-    assert open_feedback["switch_on_count"] > 4
+    assert open_feedback["switch_on_count"] > CORRECT_COUNT
 
 
 def test_open_feedback_passes_chatter_to_zc(open_feedback):
-    # more than one ZC rise in a cycle of the two channels
+    # more than one ZC rise in a cycle
     print(f"\nopen feedback: {open_feedback}")
-    assert open_feedback["zc_rise_count"] > 4
+    assert open_feedback["zc_rise_count"] > CORRECT_COUNT

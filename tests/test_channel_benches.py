@@ -40,7 +40,8 @@ STAND_IN = {
 FIGURES = {
     "quiescent": ("vp_ua_on", "vrect_minus_vss_na_off"),
     "sequence":  ("switch_on_count", "zc_rise_count", "zc_fall_count",
-                  "blank_us", "turn_on_us", "vp_low_ua"),
+                  "blank_us", "turn_on_us"),
+    "holdoff":   ("vp_low_ua",),
 }
 
 # counts of a correct channel, as the sequence deck gives them
@@ -243,7 +244,6 @@ def test_sequence_reads_the_planted_channel(vdd, changes, tmp_path):
         assert figures[name] == count, name
     assert near(figures["blank_us"], values["tblank"] * 1e6, BLANK_TOLERANCE)
     assert near(figures["turn_on_us"], turn_on, EDGE_TOLERANCE, EDGE_FLOOR_US)
-    assert near(figures["vp_low_ua"], vdd / values["roff"] * 1e6, 0, 1e-5)
 
 
 def dip_hand(vdd):
@@ -278,10 +278,56 @@ def test_sequence_catches_each_fault(changes, expected, tmp_path):
         assert near(figures["blank_us"], dip_hand(vdd), BLANK_TOLERANCE)
     else:
         assert near(figures["blank_us"], STAND_IN["tblank"] * 1e6, BLANK_TOLERANCE)
-    if "holdoff" in changes:
-        assert near(figures["vp_low_ua"], vdd / STAND_IN["ron"] * 1e6, CURRENT_TOLERANCE)
+
+
+# ----------------------------------------------------------------------------
+# Hold-off
+# ----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("vdd", [3.3, 1.2], ids=["3v3", "1v2"])
+def test_holdoff_reads_the_leakage_of_a_switch_held_off(vdd, tmp_path):
+    figures = run("holdoff", stand_in(), tmp_path / "run", vdd=vdd)
+    print(f"\nholdoff at {vdd} V: {figures}")
+    assert near(figures["vp_low_ua"], vdd / STAND_IN["roff"] * 1e6, 0, 1e-5)
+
+
+def test_holdoff_reads_a_switch_left_on(tmp_path):
+    # the switch stays on with VP at 0 V until the blanking time ends
+    vdd = typical()["vdd"]
+    figures = run("holdoff", stand_in(holdoff=0), tmp_path / "run")
+    print(f"\nholdoff without the hold-off: {figures}")
+    assert near(figures["vp_low_ua"], vdd / STAND_IN["ron"] * 1e6, CURRENT_TOLERANCE)
+
+
+@pytest.mark.parametrize("scale, shown", [(0.95, True), (1.05, False)],
+                         ids=["just_conducting", "just_too_weak"])
+def test_holdoff_switch_test_at_its_threshold(scale, shown, tmp_path):
+    # the switch test reads the current into VP 4.5 us after the crossing, so
+    # a switch of 1 / gsw passes exactly the threshold current then
+    folder = tmp_path / "run"
+    netlist = stand_in(ron=scale / deck_param("holdoff", "gsw"))
+    if shown:
+        figures = run("holdoff", netlist, folder)
+        print(f"\nholdoff with ron {scale} / gsw: {figures}")
     else:
-        assert abs(figures["vp_low_ua"]) < 1e-3
+        with pytest.raises(spice.MeasureError):
+            run("holdoff", netlist, folder)
+        with open(folder / "ngspice.log") as stream:
+            assert "the switch did not turn on before VP fell" in stream.read()
+
+
+@pytest.mark.parametrize("high", [0, 1], ids=["stuck_off", "stuck_on"])
+def test_holdoff_stuck_switch(high, tmp_path):
+    # a switch that never turns on gives no figure, one stuck on a large one
+    vdd = typical()["vdd"]
+    folder = tmp_path / "run"
+    if high:
+        figures = run("holdoff", stuck(high), folder)
+        assert figures["vp_low_ua"] > vdd / 1.2e3 * 1e6 * 0.99
+    else:
+        with pytest.raises(spice.MeasureError):
+            run("holdoff", stuck(high), folder)
 
 
 @pytest.mark.parametrize("high", [0, 1], ids=["stuck_off", "stuck_on"])

@@ -5,6 +5,7 @@
 import csv
 import importlib.util
 import os
+import re
 import shutil
 
 import pytest
@@ -266,6 +267,26 @@ def test_refuses_missing_delay_log(project, tmp_path, capsys):
     _, build = project
     (build / "signoff" / "crossings" / "spec" / "delay" / "tt_vdd_1.2" / "run.log").unlink()
     assert "edges can't be told apart" in refused(project, tmp_path / "out.rst", capsys)
+
+
+@pytest.mark.parametrize("step, says", [
+    (None,     "holds no 'let fine' step"),
+    ("twenty", "is not a number"),
+], ids=["no_fine_step", "garbled_fine_step"])
+def test_refuses_offset_bench_without_its_fine_step(project, tmp_path, capsys, step, says):
+    root, _ = project
+    deck = root / "benches" / "rect_comparator" / "offset.sp"
+    text, count = re.subn(r"^let fine = \S+\n", "" if step is None else f"let fine = {step}\n",
+                          deck.read_text(), flags=re.M)
+    assert count == 1
+    deck.write_text(text)
+    assert says in refused(project, tmp_path / "out.rst", capsys)
+
+
+def test_fine_step_is_the_offset_resolution(project, tmp_path):
+    out = tmp_path / "out.rst"
+    assert run(project, out) == 0
+    assert "sweeps INP in steps of 20 uV" in out.read_text()
 
 
 @pytest.mark.parametrize("drop, says", [

@@ -1,5 +1,5 @@
 sequence bench: switching sequence of rect_channel, read at its ports
-* Three channels share one VRECT source. Each switch is read from the current
+* Two channels share one VRECT source. Each switch is read from the current
 * into its VP port, because under a layout fault only ports can be probed and
 * the switch is the only path from VP to VRECT. That current is zero wherever
 * VP crosses VRECT, with the switch on or off, so a node per channel holds the
@@ -39,7 +39,6 @@ Vtend mtend 0     {tend}
 
 * supply
 Vrect vrect 0     {vdd}
-Vzero zero  0     0
 
 * VP of Xmain through its current sensor:
 *   0 to 40 us   VP at 0 V arms the channel, with 20 us each side of Xmain's
@@ -114,25 +113,16 @@ Vzco1 zco1  0     PWL(0 0 20u 0 20.1u {vdd} {tf1 + 10u} {vdd} {tf1 + 10.1u} 0
 Vzco2 zco2  0     PWL(0 {vdd} {tf1 + 10u} {vdd} {tf1 + 10.1u} 0
 +                     {tc3 + 10u} 0 {tc3 + 10.1u} {vdd})
 
-* VP of Xk2, armed and risen as in cycle 1, then down to 0 V within 1 us from
-* tx1 + 5 us, while its latch still holds the switch on through the blanking
-* time (K2)
-Vvpk  vpkd  0     PWL(0 0 40u 0 {40u + tramp} {vdd - 10m}
-+                     {tx1 + 5u} {vdd + rise5} {tx1 + 6u} 0 {tend} 0)
-Vipk  vpkd  vpk   0
-
 * channels, ZC loaded by the other channel's latch input with its wiring
 Xmain vp1 vrect zc1 zco1 0 rect_channel
 Xs2   vp2 vrect zc2 zco2 0 rect_channel
-Xk2   vpk vrect zck zero 0 rect_channel
 Czc1  zc1   0     10f
 Czc2  zc2   0     10f
-Czck  zck   0     10f
 .ic v(zc1)={vdd} v(zc2)={vdd}
 
-* The operating point of three channels at ss_cold and 1.2 V needed ngspice's
-* transient fallback, which drops the .ic, so a switch also holds both ZC at
-* VRECT for the first microsecond.
+* The operating point at ss_cold and 1.2 V needed ngspice's transient fallback
+* (seen with a third channel in the deck), which drops the .ic, so a switch
+* also holds both ZC at VRECT for the first microsecond.
 Vset  set   0     PWL(0 1 1u 1 1.1u 0)
 Sset1 zc1   vrect set 0 hold
 Sset2 zc2   vrect set 0 hold
@@ -170,8 +160,14 @@ let tx1  = @vtx1[dc]
 let tx3  = @vtx3[dc]
 let tend = @vtend[dc]
 
-* A step of at most 50 ns holds the edges of a stand-in to 1 % of 0.5 us.
-tran 10n $&tend 0 50n
+* The largest step limits only the holds and ramps, because every edge of the
+* channel sets its own step. Against the former deck (50 ns, with a third
+* channel) the counts were equal and the times within 0.6 % at all six
+* points. Other values are a hazard. With 150 ns and 200 ns ngspice stopped
+* on a time step too small at a comparator edge at ff_hot, 3.3 V, and with a
+* third channel in the deck 500 ns stopped at tt, 3.3 V and 1 us let a latch
+* settle in its other state at ff_hot, 1.2 V.
+tran 10n $&tend 0 250n
 
 * edges of the switches and ZC, from the simulated points
 let n     = length(time)
@@ -202,28 +198,22 @@ else
   echo "ZC did not hold its .ic start while ZCO was low"
 end
 
-* Times of Xmain's switch and the mean current out of Xk2's VP while VP is at
-* 0 V, from 1 us after it got there to 0.5 us before the shortest blanking
-* time can end. A crossing that is not found leaves its vector undefined, so
-* the lines below stop with an error and the run prints no timing figure.
-let from1    = tx1 - 5e-6
-let from3    = tx3 - 5e-6
-let low_from = tx1 + 7e-6
-let low_to   = tx1 + 8.5e-6
+* Times of Xmain's switch. A crossing that is not found leaves its vector
+* undefined, so the lines below stop with an error and the run prints no
+* timing figure.
+let from1 = tx1 - 5e-6
+let from3 = tx3 - 5e-6
 meas tran on_first  when v(on1)=0.5 rise=1 from=$&from1
 meas tran on_third  when v(on1)=0.5 rise=1 from=$&from3
 meas tran off_third when v(on1)=0.5 fall=1 from=$&on_third
-meas tran vp_low    avg i(Vipk) from=$&low_from to=$&low_to
 
 * For a correct channel blank_us is the blanking time (10 us to 40 us),
 * turn_on_us the comparator's delay on the element's ramp plus the driver's,
-* plus its systematic offset over the ramp rate, and vp_low_ua leakage.
+* plus its systematic offset over the ramp rate.
 let blank_us   = (off_third - on_third) * 1e6
 let turn_on_us = (on_first - tx1) * 1e6
-let vp_low_ua  = -vp_low * 1e6
 echo "blank_us = $&blank_us"
 echo "turn_on_us = $&turn_on_us"
-echo "vp_low_ua = $&vp_low_ua"
 
 * The driver's delay runs from the comparator's output leaving the lowest
 * tenth of VRECT to the switch's gate reaching it, where the switch is fully

@@ -37,7 +37,7 @@ HEADER  = ("command", "commit", "started", "ended")
 STAMP   = "%Y-%m-%d %H:%M:%S UTC"
 VERDICT = re.compile(r"^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)\b")
 MEASURE = re.compile(r"^(in_rise|out_rise)\s*=\s*(\S+)", re.MULTILINE)
-STEP    = re.compile(r"^dc\s+Vd\s+\S+\s+\S+\s+(\S+)", re.MULTILINE | re.IGNORECASE)
+STEP    = re.compile(r"^let\s+fine\s*=\s*(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
 
 # the rising delay that the log gives and the first value of values.csv agree
 # to the five digits that signoff keeps
@@ -136,14 +136,14 @@ def locked_corners(path):
 
 
 def sweep_step(deck):
-    """Step of the offset bench's dc sweep of Vd, in volts."""
+    """Step of the offset bench's fine dc sweep, in volts."""
     try:
         text = deck.read_text()
     except OSError as error:
         raise ReportError(f"the offset bench can't be read ({error})") from None
     found = STEP.search(text)
     if not found:
-        raise ReportError(f"{deck} holds no 'dc Vd' sweep")
+        raise ReportError(f"{deck} holds no 'let fine' step of its fine sweep")
     return abs(spice_number(found.group(1)))
 
 
