@@ -63,6 +63,11 @@ signoff: build rings check
 switch-table: setup
 	$(BIN)/python benches/switch/characterise.py
 
+# seconds of one time point of two channels, for the bridge's budget
+.PHONY: point-cost
+point-cost: setup
+	$(BIN)/python benches/rect_bridge/point_cost.py
+
 # ratio error of the reference mirror against its drain voltage at 50 nA
 .PHONY: mirror-vcas
 mirror-vcas: setup

@@ -207,7 +207,7 @@ The operating point of the sequence bench at ss_cold, 1.2 V, then with three cha
 With Xmain and Xs2 switching in the same step, ngspice stopped on a time step too small at one 3.3 V corner or another in most of the settings tried, so Xs2 follows 0.3 us later.
 
 The sequence and hold-off benches take a largest time step of 250 ns, which limits only the holds and ramps, because every edge of a channel sets its own step.
-Against the former sequence bench, with the hold-off case as a third channel and a largest step of 50 ns, the counts were equal and blank_us, turn_on_us and driver_us were within 0.6 % at all six points (``signoff sim`` runs on 2026-12-21 of commit 68df653 and of this change).
+Against the former sequence bench, with the hold-off case as a third channel and a largest step of 50 ns, the counts were equal and blank_us, turn_on_us and driver_us were within 0.6 % at all six points (``signoff sim`` runs on 2026-12-21 of commits 68df653 and 72150bc).
 The sequence bench at tt, 1.2 V and ss_cold, 1.2 V with a tenth of reltol and a quarter of the largest step gave the same counts, blank_us of 21.382 us against 21.257 us (0.6 %) and 34.131 us against 34.125 us, turn_on_us within 0.05 % and driver_us within 0.2 ns.
 The hold-off bench at tt, 1.2 V gave -0.000213 uA against -0.000214 uA in the same test.
 Other largest steps are a hazard.

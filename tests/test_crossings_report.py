@@ -276,7 +276,7 @@ def test_refuses_missing_delay_log(project, tmp_path, capsys):
 def test_refuses_offset_bench_without_its_fine_step(project, tmp_path, capsys, step, says):
     root, _ = project
     deck = root / "benches" / "rect_comparator" / "offset.sp"
-    text, count = re.subn(r"^let fine = \S+\n", "" if step is None else f"let fine = {step}\n",
+    text, count = re.subn(r"^let fine\s*=\s*\S+\n", "" if step is None else f"let fine = {step}\n",
                           deck.read_text(), flags=re.M)
     assert count == 1
     deck.write_text(text)
