@@ -68,10 +68,17 @@ RING_SIDES = {
 }
 
 
-def draw_ring(sketch, left_out=None):
+# centre of RING_SIDES
+RING_CENTRE = (4.0, 0.5)
+
+
+def draw_ring(sketch, left_out=None, grow=0.0):
+    """The ring of RING_SIDES; grow moves each side that far outward."""
     for side, box in RING_SIDES.items():
         if side != left_out:
-            sketch.box("Activ", *box)
+            moved = [value + grow if value > centre else value - grow
+                     for value, centre in zip(box, RING_CENTRE * 2)]
+            sketch.box("Activ", *moved)
 
 
 def draw_caps(sketch, shift=None, labels=("TOP1", "TOP2")):
@@ -214,6 +221,70 @@ def test_device_outside_ring_fails(tmp_path):
     assert code == 1, out + err
     assert out == ("check cell: device Activ at (12.000, 0.000, 13.000, 1.000) um lies "
                    "outside the guard ring's opening\n")
+
+
+# ----------------------------------------------------------------------------
+# Two ties, the guard ring the larger, in both drawing orders
+# ----------------------------------------------------------------------------
+
+# open outer ring boxes, by side left out
+OPEN_RINGS = {
+    "bottom": (-4.0, -3.5, 12.0, 5.0),
+    "left":   (-4.0, -4.0, 12.0, 5.0),
+    "right":  (-4.0, -4.0, 12.0, 5.0),
+    "top":    (-4.0, -4.0, 12.0, 4.5),
+}
+
+# a tie without a hole, by its place beside the closed ring
+SMALL_TIES = {
+    "left":   (-4.0, 0.0, -3.0, 1.0),
+    "inside": (-1.2, 0.0, -0.7, 1.0),
+    "right":  (11.0, 0.0, 12.0, 1.0),
+}
+
+ORDERS = ("ring first", "ring last")
+
+
+def two_ties(ring, tie, order):
+    """The pair with a guard ring and a second tie, drawn in the given order."""
+    sketch = Sketch()
+    draw_pair(sketch)
+    steps = (ring, tie) if order == "ring first" else (tie, ring)
+    for step in steps:
+        step(sketch)
+    return sketch
+
+
+def open_outer_ring(side, order):
+    """An open ring, side left out, around the closed ring."""
+    return two_ties(lambda sketch: draw_ring(sketch, left_out=side, grow=2.0), draw_ring,
+                    order)
+
+
+def small_tie(place, order):
+    """The closed ring with a small Activ tie beside it."""
+    return two_ties(draw_ring, lambda sketch: sketch.box("Activ", *SMALL_TIES[place]),
+                    order)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("side", OPEN_RINGS)
+def test_open_outer_ring_around_closed_ring_fails(side, order, tmp_path):
+    sketch = open_outer_ring(side, order)
+    code, out, err = check(sketch, tmp_path, "--ring")
+    assert code == 1, out + err
+    left, bottom, right, top = OPEN_RINGS[side]
+    assert out == (f"check cell: the guard ring's Activ at ({left:.3f}, {bottom:.3f}, "
+                   f"{right:.3f}, {top:.3f}) um has no hole, so the ring is open\n")
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("place", SMALL_TIES)
+def test_closed_ring_beside_small_tie_passes(place, order, tmp_path):
+    sketch = small_tie(place, order)
+    code, out, err = check(sketch, tmp_path, "--ring")
+    assert code == 0, out + err
+    assert "guard ring at (-2.000, -2.000, 10.000, 3.000) um encloses 6 of 6 devices" in out
 
 
 # ----------------------------------------------------------------------------
