@@ -334,6 +334,27 @@ def margin(row, value):
     return min(distances) if distances else 0.0
 
 
+def least_margin(row, stated, values):
+    """The (where, value) of least margin, which must be table.md's worst and its place."""
+    name = row["name"]
+
+    # Of equal margins signoff takes the first in values.csv, and so does min.
+    where, worst = min(values, key=lambda pair: margin(row, pair[1]))
+    try:
+        given = float(stated["Worst"])
+    except ValueError:
+        raise DatasheetError(f"spec/table.md: the worst value of {name} is "
+                             f"{stated['Worst']!r}") from None
+    if abs(given - worst) > 1e-4 * max(abs(worst), 1e-12):
+        raise DatasheetError(f"spec/table.md gives {name} a worst value of {given:g}, but "
+                             f"the value of least margin in values.csv is {worst:g}")
+    if stated["Where"].split() != where.split():
+        raise DatasheetError(f"spec/table.md places the worst value of {name} at "
+                             f"{stated['Where']!r}, but the value of least margin in "
+                             f"values.csv is at {where!r}")
+    return where, worst
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------

@@ -271,6 +271,38 @@ def test_refuses_a_worst_that_the_values_do_not_give(build, tmp_path, capsys):
     assert "gives blanking a worst value of 17.2" in err
 
 
+# cells of a row's worst value and place in table.md, and another place of the row
+WRONG_PLACES = {
+    "blanking":        ("| 16.9 | us | ff_hot vdd=3.3 |", "ff_hot vdd=1.2"),
+    "switch_on_count": ("| 4 |  | tt vdd=1.2 |", "ff_hot vdd=3.3"),
+}
+
+
+@pytest.mark.parametrize("name", WRONG_PLACES)
+def test_refuses_a_worst_place_that_the_values_do_not_give(build, tmp_path, capsys, name):
+    cells, wrong = WRONG_PLACES[name]
+    right = cells.split("|")[-2].strip()
+    path = spec_file(build, "table.md")
+    text = path.read_text()
+    assert text.count(cells) == 1
+    path.write_text(text.replace(cells, cells.replace(right, wrong)))
+    err = refused(generate, build, tmp_path / "out", capsys)
+    assert (f"places the worst value of {name} at '{wrong}', but the value of least "
+            f"margin in values.csv is at '{right}'") in err
+
+
+@pytest.mark.parametrize("order", ["worst_last", "worst_first"])
+def test_worst_place_in_both_orders(build, tmp_path, order):
+    # the case's values.csv gives the worst of both rows last
+    lines = value_lines(build)
+    chosen = [line for line in lines if line.startswith(("blanking,", "hold_off,"))]
+    rest = [line for line in lines if line not in chosen]
+    write_value_lines(build, rest + (chosen if order == "worst_last" else chosen[::-1]))
+    tables = figures(build, tmp_path)
+    assert "its worst value is 16.9 us (ff_hot at 3.3 V)." in tables["blanking"][0]
+    assert "its worst value is -0.003 uA (ff_hot at 3.3 V)." in tables["hold_off"][0]
+
+
 def test_refuses_values_of_an_unmeasured_row(build, tmp_path, capsys):
     set_status(build, "blanking time", "not measured (stretch)")
     err = refused(generate, build, tmp_path / "out", capsys)

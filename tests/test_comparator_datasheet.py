@@ -75,22 +75,28 @@ def write_values(build, lines):
         writer.writerows(lines)
 
 
-def write_summary(build, status=None, worst=None):
-    """table.md of the scratch run; the worst value is the one of least margin."""
+def least_margin(lines, row):
+    """Value and place of a row's least margin, the first of equal margins."""
+    found = [(float(line[2]), line[1]) for line in lines if line[0] == row["name"]]
+    return min(found, key=lambda pair: generate.margin(row, pair[0]))
+
+
+def write_summary(build, status=None, worst=None, where=None, lines=None):
+    """table.md of the scratch run; the worst value and place are those of least margin."""
     status = status or {}
     worst = worst or {}
-    lines = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |",
-             "|---|---|---|---|---|---|---|---|"]
+    where = where or {}
+    lines = lines or value_lines()
+    rows = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |",
+            "|---|---|---|---|---|---|---|---|"]
     for _, row in generate.cell_rows(CONFIG):
         name = row["name"]
-        values = SEVERAL.get(name, [DEFAULT])
-        value = min(values, key=lambda item: generate.margin(row, item))
-        where = places(row)[0]
+        value, place = least_margin(lines, row)
         text = status.get(name, "met on the schematic")
-        lines.append(f"| {row.get('about', name)} | limit | {worst.get(name, value):g} | "
-                     f"unit | {where} | 0 | 0 | {text} |")
+        rows.append(f"| {row.get('about', name)} | limit | {worst.get(name, f'{value:g}')} | "
+                    f"unit | {where.get(name, place)} | 0 | 0 | {text} |")
     path = build / "signoff" / "rectifier" / "spec" / "table.md"
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text("\n".join(rows) + "\n")
 
 
 @pytest.fixture
@@ -355,11 +361,10 @@ def figures(lines, worst=None):
                                                line[4], number))
     summary = {}
     for _, row in generate.cell_rows(CONFIG):
-        chosen = [value.value for value in values if value.row == row["name"]]
-        least = min(chosen, key=lambda item: generate.margin(row, item))
+        least, place = least_margin(lines, row)
         summary[row.get("about", row["name"])] = {
             "Row": row.get("about"), "Worst": worst.get(row["name"], f"{least:g}"),
-            "Where": places(row)[0], "Status": "met on the schematic"}
+            "Where": place, "Status": "met on the schematic"}
     return generate.figures_table(CONFIG, values, summary), values
 
 
@@ -400,7 +405,7 @@ def test_worst_edge_in_both_orders():
     table, values = figures(lines, worst={"delay": "0.9"})
     delay = [row for row in body(table) if row[0] == "delay"][0]
     assert delay[5:11] == ["0.7", "0.7", "0.9", "0.9", "0.7", "0.7"]
-    assert delay[-2].startswith("0.9 (")
+    assert delay[-2] == "0.9 (ss_cold, 1.2 V)"
 
     row = [row for _, row in generate.cell_rows(CONFIG) if row["name"] == "delay"][0]
     rows = body(generate.delays_table(CONFIG, values, row, ["rise", "fall"]))
@@ -419,7 +424,7 @@ def test_worst_of_two_limits_in_both_orders(first, last):
                          ("offset_systematic", "ff_hot vdd=3.3"): [last]})
     table, _ = figures(lines, worst={"offset_systematic": "1.3"})
     row = [row for row in body(table) if row[0] == "offset_systematic"][0]
-    assert row[-2].startswith("1.3 (")
+    assert row[-2] == ("1.3 (tt, 1.2 V)" if first == 1.3 else "1.3 (ff_hot, 3.3 V)")
     assert row[5] == f"{first:g}" and row[10] == f"{last:g}"
 
 
@@ -427,6 +432,32 @@ def test_refuses_a_worst_that_the_values_do_not_give():
     lines = value_lines({("delay", "tt vdd=1.2"): [0.3, 0.7]})
     with pytest.raises(generate.DatasheetError, match="worst value of 0.3"):
         figures(lines, worst={"delay": "0.3"})
+
+
+def test_refuses_a_worst_place_that_the_values_do_not_give(build, tmp_path, capsys):
+    lines = value_lines({("delay", "ss_cold vdd=3.3"): [0.9, 0.2]})
+    write_values(build, lines)
+    write_summary(build, lines=lines, where={"delay": "tt vdd=1.2"})
+    err = refused(generate, build, tmp_path / "out", capsys)
+    assert ("places the worst value of delay at 'tt vdd=1.2', but the value of least "
+            "margin in values.csv is at 'ss_cold vdd=3.3'") in err
+
+
+@pytest.mark.parametrize("order", ["worst_first", "worst_last"])
+def test_worst_place_is_printed_in_both_orders(build, tmp_path, order):
+    # offset_systematic is held between -1.5 and 1.5, so -1.3 is nearer a limit than 1.2
+    worst = ["offset_systematic", "ff_hot vdd=3.3", "-1.3", "mV", "schematic"]
+    other = ["offset_systematic", "tt vdd=1.2", "1.2", "mV", "schematic"]
+    lines = [line for line in value_lines() if line[:2] not in (worst[:2], other[:2])]
+    lines += [worst, other] if order == "worst_first" else [other, worst]
+    write_values(build, lines)
+    write_summary(build, lines=lines)
+
+    out = tmp_path / "out"
+    assert generate.main(["--build", str(build), "--out", str(out)]) == 0
+    rows = body((out / "figures.rst").read_text())
+    row = [row for row in rows if row[0] == "offset_systematic"][0]
+    assert row[-2] == "-1.3 (ff_hot, 3.3 V)"
 
 
 def test_refuses_two_values_of_a_stretch_row():

@@ -22,7 +22,7 @@ from mekal.circuits import rect_channel, rect_latch        # noqa: E402
 
 import datasheet                                           # noqa: E402
 from datasheet import (DatasheetError, limit_text, list_table,  # noqa: E402
-                       margin, number, plain, split_where)
+                       number, plain, split_where)
 
 CELL      = "rect_channel"
 SWEEP     = ROOT / "designs" / "rectifier" / "sweep.toml"
@@ -193,22 +193,12 @@ def row_values(config, row, values, places):
 # ----------------------------------------------------------------------------
 
 
-def worst_text(row, found, stated):
-    """The value of least margin, which must be the worst that table.md states."""
+def worst_text(row, values, stated):
+    """The value of least margin and its place, both as table.md states them."""
     if row.get("min") is None and row.get("max") is None:
         return ""
-    values = [value for here in found.values() for value in here]
-    worst = min(values, key=lambda value: margin(row, value))
-    try:
-        given = float(stated["Worst"])
-    except ValueError:
-        raise DatasheetError(f"spec/table.md: the worst value of {row['name']} is "
-                             f"{stated['Worst']!r}") from None
-    if abs(given - worst) > 1e-4 * max(abs(worst), 1e-12):
-        raise DatasheetError(f"spec/table.md gives {row['name']} a worst value of "
-                             f"{given:g}, but the value of least margin in values.csv is "
-                             f"{worst:g}")
-    corner, condition = split_where(stated["Where"])
+    where, worst = datasheet.least_margin(row, stated, values)
+    corner, condition = split_where(where)
     unit = f" {row['unit']}" if row.get("unit") else ""
     return f", and its worst value is {number(worst)}{unit} ({corner} {condition})"
 
@@ -276,7 +266,7 @@ def row_table(config, origin, row, values, summary):
                 line += [number(value) for value in here]
         lines.append(line)
 
-    worst = worst_text(row, found, stated) if found else ""
+    worst = worst_text(row, values[name], stated) if found else ""
     return row_introduction(origin, row, stated, worst) + "\n\n" + list_table(header, lines)
 
 

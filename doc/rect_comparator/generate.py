@@ -430,20 +430,12 @@ def figure_cell(row, found, mixed):
 
 
 def worst_cell(config, row, found, stated):
-    """The run's own worst value, which must be the one of least margin in values.csv."""
-    name = row["name"]
+    """The run's own worst value and place, which must be those of least margin."""
     if row.get("min") is None and row.get("max") is None:
         return "not judged (stretch)"
-    worst = min((line.value for _, line in found), key=lambda value: margin(row, value))
-    try:
-        given = float(stated["Worst"])
-    except ValueError:
-        raise DatasheetError(f"spec/table.md: the worst value of {name} is "
-                             f"{stated['Worst']!r}") from None
-    if abs(given - worst) > 1e-4 * max(abs(worst), 1e-12):
-        raise DatasheetError(f"spec/table.md gives {name} a worst value of {given:g}, but "
-                             f"the value of least margin in values.csv is {worst:g}")
-    return f"{stated['Worst']} ({place_of(config, stated['Where']).text()})"
+    where, _ = datasheet.least_margin(row, stated, [(line.where, line.value)
+                                                    for _, line in found])
+    return f"{stated['Worst']} ({place_of(config, where).text()})"
 
 
 def figures_table(config, values, summary):
