@@ -13,6 +13,7 @@ Section 4 holds the review of one change to the plan, the switch's path current 
 Section 5 holds the review of release 0.1 as a circuit designer would read it, findings P1 to P6.
 Section 6 holds the review of the work order for the latch and the channel, findings K1 to K5, whose parts are not built yet.
 Section 7 holds the review of the comparator's schematic, findings F1 to F3.
+Section 8 holds the reading of the tests closest to the rectifier, findings T1 to T8.
 
 Release 0.1 is built, with its five primitives, the router, the own symmetry and enclosure checks (``mekal check``) and the datasheet of the primitives.
 None of the fixes below eases a limit of the specification.
@@ -607,3 +608,54 @@ The findings are listed in the table below.
 
 The reviewer found no chatter on slow ramps (one transition each way at 1.5 mV/us rising and 0.03 mV/us falling at tt, ss_cold and ff_hot), a DC hysteresis under 20 uV, normal recovery after INP at -0.7 V or VP above VRECT for 1 ms, no glitch when VRECT and INN step by 100 mV together, and start-up at -40 C under ramps of 100 ms and 1 s.
 
+
+8 Reading of the tests
+----------------------
+
+The tests closest to the rectifier were read at commit 68df653 for tests that cannot fail or prove less than they say (files read, nothing run).
+Each finding was mended so that the wrong case it names now fails, on a stand-in, on a planted copy or on a case written for it.
+The findings and their tests are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - id
+     - case
+     - mend
+     - covering test
+   * - T1
+     - A listed miss was an expected failure for any exception, so a comparator that never trips, a missing ngspice or a patch that no longer applies was booked as the listed miss.
+     - ``tests/conftest.py`` marks a listed miss as an expected failure of a failed assertion only. The open-feedback fixture and the review tests' netlist reader raise errors, not assertions, for a build or record that fails.
+     - ``tests/test_misses.py::test_only_a_failed_assertion_counts_as_a_listed_miss`` runs three listed cases in their own pytest: a failed assertion is an expected failure, and another exception and a pass each fail the run.
+   * - T2
+     - The enclosure check takes the largest tie as the guard ring, but every sketch drew one tie, so ``min`` in place of ``max`` passed.
+     - Sketches with two ties.
+     - ``tests/test_check.py``: an open outer ring round a closed inner ring must fail and a closed ring beside a small tie must pass, each with the ties drawn in both orders. ``tests/test_faults_enclosure.py`` applies ``tests/faults/enclosure_smallest_tie.patch`` (``min`` in place of ``max``) to a copy and shows that both sketches tell the copy from the check.
+   * - T3
+     - The open-feedback test ran the patched copy only and asked for more turn-ons, so a bench that counts too many with or without the fault passed.
+     - The test runs the unpatched channel at the same point as a control, and the faulted count is pinned.
+     - ``tests/test_channel.py::test_open_feedback_deck_counts_a_correct_channel`` (exactly 2 turn-ons and 2 ZC rises) and ``test_open_feedback_conducts_again`` (exactly 4), both on ``tests/cases/channel/open_feedback.sp`` at tt, 1.2 V.
+   * - T4
+     - No test read driver_us, and its row had no lower limit, so a wrong edge gave a negative delay that passed.
+     - The stand-in's gate follows its latch through a planted lag tdrive, and its comparator output is read on the scale of VRECT. The project row driver has a least value of 0.
+     - ``tests/test_channel_benches.py::test_sequence_reads_the_planted_channel`` compares driver_us with tcmp (1 - log2(10/9)) + tdrive within 2 % at three plantings (0, 0.3 us and 0.05 us).
+   * - T5
+     - The datasheet generators checked the worst value against values.csv but copied the place beside it, so a worst value printed beside the wrong corner passed.
+     - ``doc/datasheet.py`` finds the place of least margin in values.csv and refuses a table whose place differs. Both generators print the place found.
+     - ``tests/test_channel_datasheet.py`` and ``tests/test_comparator_datasheet.py``: a table with only the place changed is refused, and unequal values in both orders print the right place.
+   * - T6
+     - The quiescent bench's off test and the sequence bench's switch reading were tried only with switches of about 80 times their thresholds, so a threshold ten times too high passed.
+     - Stand-in switches near each threshold.
+     - ``tests/test_channel_benches.py::test_quiescent_off_test_at_its_threshold`` (roff of 0.95 and 1.05 over gsw, 50 mV below VRECT) and ``test_sequence_switch_test_at_its_threshold`` (ron of 0.5 and 2 over gsw). The sequence bench's reading resets over 10 nA, 5 % of the threshold current at 20 mV across, so a switch within 10 % of the threshold flickers, and the cases lie a factor of 2 either side.
+   * - T7
+     - The kit switch test held the on-current within the row's own window of a factor of 2, so 30 uA read as 58 uA passed.
+     - The on-current is compared with the switch table.
+     - ``tests/test_channel_benches.py::test_benches_read_a_kit_switch``: the current at VRECT + 50 mV within 10 % of the table's current per width (p, L = 0.4 um, tt, 3.3 V, 50 mV) times the switch's width.
+   * - T8
+     - The blanking hand figure C V(t) / (V(t) / R) is R C by algebra and one assertion checked that identity, so a wrong threshold reading passed.
+     - The hand figure is C V(t) / I with the charging current I = C dV(c)/dt and the threshold V(t) both read from the run.
+     - ``tests/test_channel.py::test_blanking_time_against_r_times_c`` at 1.2 V and 3.3 V, within 20 %.
+
+The crossings report read the delay bench's measures with no test of a garbled log, and a value that is not a number stopped it with a Python error.
+``doc/rect_comparator/crossings.py`` now refuses, with a message, a measure that is not a number, not finite, printed twice or missing (``tests/test_crossings_report.py::test_refuses_garbled_delay_log``).

@@ -113,15 +113,25 @@ def listed_misses(path=PENDING):
     return misses
 
 
-def pytest_collection_modifyitems(config, items):
-    # A listed miss is expected to fail; one that passes fails the run, so that
-    # its row leaves signoff/pending.
-    misses = listed_misses()
+def mark_misses(items, misses):
+    """Mark each listed miss as an expected failure; return the ids found.
+
+    Only a failed assertion counts as the miss, so a crash, a missing tool or
+    a patch that no longer applies fails the run. A listed miss that passes
+    fails it too, so that its row leaves signoff/pending.
+    """
     found = set()
     for item in items:
         if item.nodeid in misses:
-            item.add_marker(pytest.mark.xfail(reason=misses[item.nodeid], strict=True))
+            item.add_marker(pytest.mark.xfail(reason=misses[item.nodeid], strict=True,
+                                              raises=AssertionError))
             found.add(item.nodeid)
+    return found
+
+
+def pytest_collection_modifyitems(config, items):
+    misses = listed_misses()
+    found = mark_misses(items, misses)
     unknown = sorted(set(misses) - found)
     whole = set(config.args) <= set(config.getini("testpaths"))
     if unknown and whole and not config.getoption("keyword"):

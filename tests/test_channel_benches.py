@@ -2,12 +2,13 @@
 # test_channel_benches.py : channel benches against behavioural stand-ins
 # ============================================================================
 
+import math
 import os
 import re
 
 import pytest
 
-from mekal.measure import spice
+from mekal.measure import ron, spice
 from mekal.measure.offset import spice_number
 
 from rectifier_corners import typical
@@ -20,6 +21,7 @@ CASES   = os.path.join(ROOT, "tests", "cases", "channel")
 STAND_IN = {
     "vos":        0.0,
     "tcmp":       0.5e-6,
+    "tdrive":     0.0,
     "tblank":     20e-6,
     "ron":        1.2e3,
     "roff":       1e12,
@@ -40,7 +42,7 @@ STAND_IN = {
 FIGURES = {
     "quiescent": ("vp_ua_on", "vrect_minus_vss_na_off"),
     "sequence":  ("switch_on_count", "zc_rise_count", "zc_fall_count",
-                  "blank_us", "turn_on_us"),
+                  "blank_us", "turn_on_us", "driver_us"),
     "holdoff":   ("vp_low_ua",),
 }
 
@@ -51,6 +53,12 @@ COUNTS = {"switch_on_count": 4, "zc_rise_count": 4, "zc_fall_count": 4}
 # threshold is 1 mV wide on a ramp of 0.5 V, which moved a planted 20 us by 70 ns.
 BLANK_TOLERANCE   = 0.01
 EDGE_TOLERANCE    = 0.02
+DRIVER_TOLERANCE  = 0.02
+
+# the reference switch, one finger, and its on-current against the switch table
+KIT_SWITCH_W      = 3.895
+KIT_SWITCH_L      = 0.4
+TABLE_TOLERANCE   = 0.1
 EDGE_FLOOR_US     = 0.01
 CURRENT_TOLERANCE = 0.001
 
@@ -99,10 +107,11 @@ def kit_switch(**changes):
     lines = stand_in(**changes).splitlines()
     found = [index for index, line in enumerate(lines) if line.startswith("Bsw ")]
     assert len(found) == 1
+    size = f"w={KIT_SWITCH_W}u l={KIT_SWITCH_L}u ng=1 m=1"
     lines[found[0]:found[0] + 1] = [
-        "XM    VP    gate  VRECT VRECT sg13_hv_pmos w=3.895u l=0.4u ng=1 m=1",
-        "XD1   VP    VRECT VP    VRECT sg13_hv_pmos w=3.895u l=0.4u ng=1 m=1",
-        "XD2   VRECT VRECT VRECT VRECT sg13_hv_pmos w=3.895u l=0.4u ng=1 m=1",
+        f"XM    VP    gate  VRECT VRECT sg13_hv_pmos {size}",
+        f"XD1   VP    VRECT VP    VRECT sg13_hv_pmos {size}",
+        f"XD2   VRECT VRECT VRECT VRECT sg13_hv_pmos {size}",
     ]
     return "\n".join(lines) + "\n"
 
@@ -143,6 +152,16 @@ def quiescent_hand(values, vdd):
 def turn_on_hand(values, vdd):
     """The comparator trips at vos on the ramp and its lag adds tcmp."""
     return (values["vos"] / ramp_rate(vdd) + values["tcmp"]) * 1e6
+
+
+def driver_hand(values):
+    """From cmp at a tenth of its swing to the gate at a tenth of VRECT.
+
+    The comparator's lag crosses a tenth of its swing log2(10/9) of tcmp after
+    the step and half of it, where the latch is set, at tcmp; the gate then
+    takes tdrive.
+    """
+    return (values["tcmp"] * (1 - math.log2(10 / 9)) + values["tdrive"]) * 1e6
 
 
 # ----------------------------------------------------------------------------
@@ -200,6 +219,21 @@ def test_quiescent_switch_test_at_its_threshold(scale, shown, tmp_path):
     assert len(states) == (3 if shown else 2)
 
 
+@pytest.mark.parametrize("scale, shown", [(0.95, False), (1.05, True)],
+                         ids=["just_leaking", "just_off"])
+def test_quiescent_off_test_at_its_threshold(scale, shown, tmp_path):
+    # a switch of roff = 1 / gsw leaks exactly the threshold current 50 mV below
+    # VRECT, so the state is printed only for an roff above it
+    folder = tmp_path / "run"
+    run("quiescent", stand_in(roff=scale / deck_param("quiescent", "gsw")), folder)
+    states = printed(folder, "iq_ua")
+    print(f"\nquiescent with roff {scale} / gsw: {states}")
+    assert len(states) == (3 if shown else 2)
+    with open(folder / "ngspice.log") as stream:
+        said = "the switch conducts with VP 50 mV below VRECT" in stream.read()
+    assert said != shown
+
+
 def stuck(high):
     text, count = re.subn(r"\bhigh=0\b", f"high={high}", case_text("stuck.spice"))
     assert count == 1
@@ -228,8 +262,8 @@ def test_quiescent_stuck_switch_leaves_its_state_out(high, tmp_path):
 
 @pytest.mark.parametrize("vdd, changes", [
     (3.3, {}),
-    (1.2, {"tblank": 40e-6, "vos": 1e-3, "tcmp": 0.8e-6}),
-    (1.2, {"tblank": 10e-6, "vos": -2e-3, "tcmp": 0.2e-6}),
+    (1.2, {"tblank": 40e-6, "vos": 1e-3, "tcmp": 0.8e-6, "tdrive": 0.3e-6}),
+    (1.2, {"tblank": 10e-6, "vos": -2e-3, "tcmp": 0.2e-6, "tdrive": 0.05e-6}),
 ], ids=["3v3_typical", "1v2_longest_blanking_late", "1v2_shortest_blanking_early"])
 def test_sequence_reads_the_planted_channel(vdd, changes, tmp_path):
     # the early case turns on 1.1 us before VP crosses VRECT, with reverse
@@ -238,12 +272,14 @@ def test_sequence_reads_the_planted_channel(vdd, changes, tmp_path):
     figures = run("sequence", stand_in(**changes), tmp_path / "run", vdd=vdd)
 
     turn_on = turn_on_hand(values, vdd)
+    driver = driver_hand(values)
     print(f"\nsequence at {vdd} V {changes}: sim {figures}, hand blank {values['tblank'] * 1e6} "
-          f"turn_on {turn_on:.4f} us")
+          f"turn_on {turn_on:.4f} us driver {driver:.4f} us")
     for name, count in COUNTS.items():
         assert figures[name] == count, name
     assert near(figures["blank_us"], values["tblank"] * 1e6, BLANK_TOLERANCE)
     assert near(figures["turn_on_us"], turn_on, EDGE_TOLERANCE, EDGE_FLOOR_US)
+    assert near(figures["driver_us"], driver, DRIVER_TOLERANCE)
 
 
 def dip_hand(vdd):
@@ -330,6 +366,26 @@ def test_holdoff_stuck_switch(high, tmp_path):
             run("holdoff", stuck(high), folder)
 
 
+@pytest.mark.parametrize("scale, shown", [(0.5, True), (2.0, False)],
+                         ids=["twice_the_threshold", "half_the_threshold"])
+def test_sequence_switch_test_at_its_threshold(scale, shown, tmp_path):
+    # A switch of ron = 1 / gsw passes the threshold current at any VP - VRECT.
+    # The reading's reset is 10 nA wide, which at 20 mV across is 5 % of that
+    # current, so a switch within 10 % of it flickers. One twice as strong
+    # reads on, and one half as strong never does.
+    netlist = stand_in(ron=scale / deck_param("sequence", "gsw"))
+    folder = tmp_path / "run"
+    if shown:
+        figures = run("sequence", netlist, folder)
+        print(f"\nsequence with ron {scale} / gsw: {figures}")
+        for name, count in COUNTS.items():
+            assert figures[name] == count, name
+    else:
+        with pytest.raises(spice.MeasureError):
+            run("sequence", netlist, folder)
+        assert printed(folder, "switch_on_count") == [0]
+
+
 @pytest.mark.parametrize("high", [0, 1], ids=["stuck_off", "stuck_on"])
 def test_sequence_stuck_switch_gives_no_figure(high, tmp_path):
     with pytest.raises(spice.MeasureError):
@@ -348,7 +404,12 @@ def test_benches_read_a_kit_switch(tmp_path):
     sequence = run("sequence", netlist, tmp_path / "sequence")
     print(f"\nkit switch: {quiescent} {sequence}")
 
-    assert 30 <= quiescent["vp_ua_on"] <= 60
+    corner = typical()
+    offset_mv = deck_param("quiescent", "offset") * 1e3
+    table_ua = ron.load().current_per_um("p", KIT_SWITCH_L, corner["name"], corner["vdd"],
+                                         offset_mv) * KIT_SWITCH_W
+    print(f"switch table at {offset_mv:g} mV: {table_ua:.3f} uA")
+    assert near(quiescent["vp_ua_on"], table_ua, TABLE_TOLERANCE)
     assert abs(quiescent["vrect_minus_vss_na_off"]) < 1.0
     for name, count in COUNTS.items():
         assert sequence[name] == count, name

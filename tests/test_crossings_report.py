@@ -263,6 +263,19 @@ def test_refuses_swapped_edges(project, tmp_path, capsys):
     assert "rising edge is not the first" in refused(project, tmp_path / "out.rst", capsys)
 
 
+@pytest.mark.parametrize("text, says", [
+    ("in_rise             =  5.000000e-05\nout_rise            =  garbled\n", "is not a number"),
+    ("in_rise             =  5.000000e-05\nout_rise            =  nan\n", "is not finite"),
+    ("in_rise             =  5.000000e-05\nin_rise             =  5.100000e-05\n"
+     "out_rise            =  5.040000e-05\n", "the measure in_rise twice"),
+    ("in_rise             =  5.000000e-05\n", "lacks the measures"),
+], ids=["garbled", "nan", "twice", "one_missing"])
+def test_refuses_garbled_delay_log(project, tmp_path, capsys, text, says):
+    _, build = project
+    (build / "signoff" / "crossings" / "spec" / "delay" / "tt_vdd_1.2" / "run.log").write_text(text)
+    assert says in refused(project, tmp_path / "out.rst", capsys)
+
+
 def test_refuses_missing_delay_log(project, tmp_path, capsys):
     _, build = project
     (build / "signoff" / "crossings" / "spec" / "delay" / "tt_vdd_1.2" / "run.log").unlink()

@@ -267,10 +267,19 @@ def rising_delay(log):
         text = log.read_text(errors="replace")
     except FileNotFoundError:
         raise ReportError(f"{log} is missing, so the edges can't be told apart") from None
-    found = dict(MEASURE.findall(text))
+    found = {}
+    for name, value in MEASURE.findall(text):
+        if name in found:
+            raise ReportError(f"{log} holds the measure {name} twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise ReportError(f"{log} gives {name} = {value!r}, which is not a number") from None
+        if not math.isfinite(found[name]):
+            raise ReportError(f"{log} gives {name} = {value!r}, which is not finite")
     if len(found) != 2:
         raise ReportError(f"{log} lacks the measures in_rise and out_rise")
-    return (float(found["out_rise"]) - float(found["in_rise"])) * 1e6
+    return (found["out_rise"] - found["in_rise"]) * 1e6
 
 
 # ----------------------------------------------------------------------------

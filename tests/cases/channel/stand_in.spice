@@ -1,6 +1,8 @@
 * stand_in.spice : behavioural rect_channel with planted timing and currents
 * A test input, not a design. The comparator is an ideal step at vos followed
-* by a first-order lag whose output crosses half its swing tcmp after the step.
+* by a first-order lag whose output crosses half its swing tcmp after the step,
+* read at cmp on the scale of VRECT. The gate follows the switch latch through
+* a lag that takes it to a tenth of VRECT tdrive after the latch is set.
 * The latch runs on logic nodes of 0 V to 1 V, each held by a weak keeper and
 * set or reset by strong terms. These nodes are referred to the global ground,
 * so only Bsup and the switch carry current between VRECT and VSS. ZC is such a
@@ -15,7 +17,7 @@
 *   holdoff     VP held low resets the latch and holds the switch off (K2)
 * start_on sets the switch's latch in the operating point, as a power-up can.
 .subckt rect_channel VP VRECT ZC ZCO VSS
-+ vos=0 tcmp=0.5u tblank=20u ron=1.2k roff=1e12 varm=0.5
++ vos=0 tcmp=0.5u tdrive=0 tblank=20u ron=1.2k roff=1e12 varm=0.5
 + ibase=600n iarm=150n icmp=250n iblank=100n
 + blanking=1 feedback=1 levelclear=1 guarded=1 holdoff=1 start_on=0
 
@@ -28,9 +30,10 @@
 .param lag   = {cl / 50n}
 
 * comparator
-Bcq   0     cmp   I = {cl * 0.693147 / tcmp} * (step(v(VP,VRECT) - vos, 10u) - v(cmp))
-Ccmp  cmp   0     {cl}
-Bc    c     0     V = step(v(cmp) - 0.5, 1m)
+Bcq   0     cmpl  I = {cl * 0.693147 / tcmp} * (step(v(VP,VRECT) - vos, 10u) - v(cmpl))
+Ccmp  cmpl  0     {cl}
+Bc    c     0     V = step(v(cmpl) - 0.5, 1m)
+Bcmp  cmp   VSS   V = v(VRECT,VSS) * v(cmpl)
 
 * levels of VP and ZCO, and the end of the blanking time
 Blow  low   0     V = step(varm * v(VRECT,VSS) - v(VP,VSS), 0.01)
@@ -99,7 +102,9 @@ Czc   ZC    0     {cl}
 
 * switch, held off while VP is low, and its gate as a driver would drive it
 Bsw   VP    VRECT I = v(VP,VRECT) * (v(g) * (1 - holdoff * v(low)) / ron + 1 / roff)
-Bgate gate  VSS   V = v(VRECT,VSS) * (1 - v(g) * (1 - holdoff * v(low)))
+Bgd   0     gd    I = {cl * 2.302585 / max(tdrive, 1n)} * (v(g) - v(gd))
+Cgd   gd    0     {cl}
+Bgate gate  VSS   V = v(VRECT,VSS) * (1 - v(gd) * (1 - holdoff * v(low)))
 
 * supply: base, VP-low detector, comparator high, blanking timer running
 Bsup  VRECT VSS   I = ibase + iarm * v(low) + icmp * v(c) + iblank * v(g) * (1 - v(d))
