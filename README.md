@@ -36,6 +36,49 @@ Both create a virtual environment in `.venv` and install the package with its
 test dependencies. CI runs both through `.ci/run`, which also prints
 `signoff/pending`.
 
+## CI time
+
+`.ci/run` must end within 60 minutes on a machine of two cores. The table
+below gives, for every configuration and bench, the runs in CI and the
+seconds of one run of ngspice on one core. One-run seconds were measured on
+this project's 8-core machine (Intel Xeon, the session of 2026-12-21) by
+running the run folders of a `signoff` run again, each held to one core with
+`taskset` while up to five other runs or test jobs used other cores, so they
+are up to about 1.5 times the seconds on an idle machine. The rectifier's folders came from `signoff sim`
+at commit 72150bc with the decks of commit 3d33397, the primitives' from the
+two-core CI run of commit 72150bc.
+
+| configuration | bench | runs in CI | one run on one core (s) |
+|---------------|-------|------------|-------------------------|
+| rectifier | offset | 246 (40 samples and the nominal at 6 points) | 1.2 to 4.0 a sample, 2.65 on average at sample 1 (the former deck of whole sweeps: 4.0 to 6.3, 4.91 on average) |
+| rectifier | delay | 6 | 9.3 to 10.0 |
+| rectifier | ac | 3 | 1.6 to 5.0 |
+| rectifier | noise | 6 | 20.9 to 27.1 |
+| rectifier | supply | 6 | 1.1 to 1.4 |
+| rectifier | startup | 12 | 10.2 to 11.0 |
+| rectifier | quiescent | 6 | 9.5 to 16.6 |
+| rectifier | sequence | 6 | 64 to 125, 547 in all (the former deck of three channels at 50 ns: 165 to 268, 1242 in all) |
+| rectifier | holdoff | 6 | 5.3 to 14.4 |
+| primitives | pair | 43 | 3.0 to 3.4 |
+| primitives | mirror | 9 | 0.5 to 0.8 |
+| primitives | switch | 18 | 0.2 |
+| primitives | caps, caps_unequal, caps_quad | 3 each | 0.2 to 0.3 |
+
+The sequence bench's points run from 7,067 (ff_hot, 1.2 V) to 9,475 (ss_cold,
+3.3 V), against 16,180 to 18,146 before. The bridge's runs of the next release
+are budgeted from `make point-cost`, which runs two channels with the
+cross-coupled low-side pair, IP and CP for one period of 10 ms at tt, 1.2 V:
+10,979 points in 50.3 s, 4.58 ms a point, on one core of the same machine
+while six other runs used six other cores (commit 72150bc).
+
+The two-core time is that of `.ci/run` on a clean clone beside the shared
+folder, with an empty HOME and CI=true, held to two cores with
+`taskset -c 0,1`.
+
+| part | two-core time (s) | run |
+|------|-------------------|-----|
+CI_ROWS
+
 ## Layout of the repository
 
 | path | contents |
