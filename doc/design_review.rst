@@ -557,7 +557,7 @@ The findings, the rules adopted for the design and their status are listed in th
      - A switch left on at power-up joins VRECT to VSS through the low-side pair; the hv PMOS alone carries 44 uA at ss, -40 C and 1.2 V and about 0.9 mA at 3.3 V with its gate and drain at 0 V.
      - high
      - The switch is held off by level while VP is low, whatever the latch holds.
-     - A sequence run that pulls VP to 0 V while the latch holds the switch on, and the quiescent bench's VRECT current at VP = 0 V against its VSS figure. The driver's output NAND takes VP itself, and both figures read leakage on the schematic (rows hold_off and switch_off_leakage); the layout is still open (``rectifier:spec:quiescent``).
+     - A run of the hold-off bench (``benches/rect_channel/holdoff.sp``, a third channel of the sequence bench before) that pulls VP to 0 V while the latch holds the switch on, and the quiescent bench's VRECT current at VP = 0 V against its VSS figure. The driver's output NAND takes VP itself, and both figures read leakage on the schematic (rows hold_off and switch_off_leakage); the layout is still open (``rectifier:spec:quiescent``).
    * - K3
      - A one-period run started at a peak of IP with the conducting channel disarmed conducts through the well diode for that half cycle, reads about 0.81 at 1.2 V, and gives transitions_least 0 for a correct design.
      - high

@@ -34,8 +34,10 @@ let coarse = 1m
 let fine   = 20u
 let side   = 60
 
-* Vsw at each trip. One that a sweep does not find keeps the value set here,
-* beyond every sweep, so the run says so and prints no figure.
+* Vsw at each trip, the fall read only on the way down. A point where ngspice
+* failed to converge can dip OUT on the way up after the rise. A trip that a
+* sweep does not find keeps the value set here, beyond every sweep, so the
+* run says so and prints no figure.
 let rise_at = 1
 let fall_at = 1
 
@@ -44,8 +46,9 @@ let low   = -edge
 let appr  = 0
 let wide  = 2 * edge
 dc Vsw 0 120m 1m
+let peak = appr + wide
 meas dc rise_at when v(mid)=0 rise=1
-meas dc fall_at when v(mid)=0 fall=1
+meas dc fall_at when v(mid)=0 fall=1 from=$&peak
 let found     = (rise_at gt appr) and (rise_at le appr + wide) and (fall_at gt appr + wide) and (fall_at le appr + 2 * wide)
 let trip_rise = low + (rise_at - appr)
 let trip_fall = low + wide - (fall_at - appr - wide)
@@ -69,8 +72,9 @@ if found
   let low  = $low
   let appr = $appr
   let wide = $wide
+  let peak = appr + wide
   meas dc rise_at when v(mid)=0 rise=1
-  meas dc fall_at when v(mid)=0 fall=1
+  meas dc fall_at when v(mid)=0 fall=1 from=$&peak
   let found     = (rise_at gt appr) and (rise_at le appr + wide) and (fall_at gt appr + wide) and (fall_at le appr + 2 * wide)
   let trip_rise = low + (rise_at - appr)
   let trip_fall = low + wide - (fall_at - appr - wide)
