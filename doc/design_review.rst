@@ -567,7 +567,7 @@ The findings, the rules adopted for the design and their status are listed in th
      - An inverter trips at 0.60 V at 1.2 V and at about 1.55 V at 3.3 V, so a current-into-capacitor delay tripped there moves by 2.6 times with VRECT and leaves a factor of 1.5 of the 10 us to 40 us window for everything else.
      - medium
      - The blanking delay follows R times C, its current set by a threshold across a resistor and its trip at the same kind of threshold.
-     - The blanking time row at every corner and both VRECT, and a hand estimate at both VRECT. The timer charges its capacitor with the current that its threshold drives through its resistor, so the time is R times C; the schematic reads 11.5 us to 35.3 us over the corners (signoff run of bce01b6) and 9 % to 13 % above R times C at tt (``doc/rect_channel.rst``, section 4.4); the layout is still open (``unbuilt:rectifier:rect_latch``).
+     - The blanking time row at every corner and both VRECT, and a hand estimate at both VRECT. The timer charges its capacitor with the current that its threshold drives through its resistor, so the time is R times C; the schematic reads 11.5 us to 35.3 us over the corners (signoff runs of bce01b6 and 0e682c4) and 8 % to 12 % above C V(t) over the charging current read from the run at tt, which lies about 1 % above R times C (``doc/rect_channel.rst``, section 4.4); the layout is still open (``unbuilt:rectifier:rect_latch``).
    * - K5
      - With VP held at VRECT + 50 mV from the start the channel was never armed, so an operating point may settle disarmed and the on-state quiescent figure proves nothing.
      - medium

@@ -158,7 +158,7 @@ One feeds the diode-connected follower XTB, whose source drives the timer resist
 The other, switched on with on, feeds the follower XTA, whose gate is XTB's and whose source charges the capacitor XTK (cap_cmim, 51.5 um by 51.5 um) from 0 V.
 XTA carries the whole source current while c lies below t, and its drain tr rises once c reaches t, because XTA is then matched to XTB at the same current and the same source voltage.
 The capacitor is charged with the current that the threshold drives through the resistor, so the time to reach it is the resistor times the capacitor, whatever the reference current and the devices' thresholds.
-The trip lags the crossing of t, because XTA's current falls off over a few thermal voltages of c, and the lag adds 9 % at 1.2 V and 13 % at 3.3 V (section 4).
+The trip lags the crossing of t, because XTA's current falls off over a few thermal voltages of c, and the lag adds 8 % at 1.2 V and 12 % at 3.3 V (section 4).
 The spread of the blanking time over the corners is the spread of rhigh and cap_cmim, 0.54 to 1.59 times the typical product (scratch runs of the kit's models at ff_hot and ss_cold on 2026-12-21, not kept), so the timer is centred at about 21 us at tt (section 4).
 XTB's branch runs always, so its gate is settled when the timer starts, and the timed branch draws current only while on is set and c lies below t.
 A Schmitt trigger at the comparator's input or at tr was tried and removed, because the runs of the sequence bench stopped on a time step too small more often with it.
@@ -243,9 +243,9 @@ The picture below shows Xmain's ports through the sequence bench at tt, VRECT = 
 ^^^^^^^^^^^^^^^
 
 ``tests/test_channel.py`` compares two figures with estimates from the circuit's own values at tt.
-The blanking time of the latch alone, driven at its ports, is compared with the capacitor's charge at the threshold over the current that the threshold drives through the resistor, which is the resistor times the capacitor.
+The blanking time of the latch alone, driven at its ports, is compared with the capacitor's charge at the threshold over its charging current, with the threshold and the rate at which the capacitor charges both read from the run.
 The quiescent current at VP = 0 V is compared with the sum of the comparator's and the latch's supply currents, each simulated alone with the levels that they see in the channel.
-The table below gives the figures of the run of that test on 2026-12-21, on the netlists that commit bce01b6 renders.
+The table below gives the figures of the runs of that test on 2026-12-21, on the netlists that commit bce01b6 renders (the quiescent current on commit bce01b6, the blanking time on commit 5482b9c).
 
 .. list-table::
    :header-rows: 1
@@ -257,18 +257,19 @@ The table below gives the figures of the run of that test on 2026-12-21, on the 
      - difference
    * - blanking time at 1.2 V
      - 21.393 us
-     - 19.623 us
-     - +9.0 %
+     - 19.812 us
+     - +8.0 %
    * - blanking time at 3.3 V
      - 22.218 us
-     - 19.623 us
-     - +13.2 %
+     - 19.821 us
+     - +12.1 %
    * - quiescent current at VP = 0 V, 3.3 V
      - 0.25791 uA
      - 0.18098 + 0.07694 uA
      - -0.004 %
 
-The estimate of the blanking time takes R = 4.9222 Mohm and C = 3.9866 pF from the kit's models at tt, and the threshold was 0.2276 V at 1.2 V and 0.2373 V at 3.3 V.
+The estimate of the blanking time takes C = 3.9866 pF from the kit's models at tt, and the run read a threshold of 0.2276 V and a charging current of 45.80 nA at 1.2 V, and 0.2373 V and 47.72 nA at 3.3 V.
+Those currents lie about 1 % below the threshold over R = 4.9222 Mohm, so the estimate is close to R C = 19.623 us, and the simulated time exceeds it by the lag of the timer's trip.
 
 5 Devices
 ---------

@@ -75,9 +75,17 @@ The two-core time is that of `.ci/run` on a clean clone beside the shared
 folder, with an empty HOME and CI=true, held to two cores with
 `taskset -c 0,1`.
 
-| part | two-core time (s) | run |
-|------|-------------------|-----|
-CI_ROWS
+| part | two-core time (s) |
+|------|-------------------|
+| pytest (1396 passed, 4 listed misses) | 179 |
+| `signoff run signoff/rectifier.toml`, its spec check | 830 |
+| `make build`, `make rings`, `make check` and `signoff run signoff/primitives.toml` (drc 33, lvs 30, pex 30, spec 102 and faults 19 s as `signoff` prints them, partly at once) | 154, the remainder |
+| whole `.ci/run`, as its `ci:` line prints it | 1163 |
+
+These are the figures of the run on a clean clone of commit 0e682c4 on
+2026-12-21, from 10:02 to 10:21 UTC, on the same machine with its other six
+cores idle. The same measure at commit 68df653 printed `ci: 2825 s`, with
+pytest at 407 s in one process and the rectifier's spec check at 2258 s.
 
 ## Layout of the repository
 
