@@ -54,13 +54,13 @@ COUNTS = {"switch_on_count": 4, "zc_rise_count": 4, "zc_fall_count": 4}
 BLANK_TOLERANCE   = 0.01
 EDGE_TOLERANCE    = 0.02
 DRIVER_TOLERANCE  = 0.02
+EDGE_FLOOR_US     = 0.01
+CURRENT_TOLERANCE = 0.001
 
 # the reference switch, one finger, and its on-current against the switch table
 KIT_SWITCH_W      = 3.895
 KIT_SWITCH_L      = 0.4
 TABLE_TOLERANCE   = 0.1
-EDGE_FLOOR_US     = 0.01
-CURRENT_TOLERANCE = 0.001
 
 
 # ----------------------------------------------------------------------------

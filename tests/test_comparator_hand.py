@@ -65,7 +65,7 @@ def options():
     return [f".option {text}"] if text else []
 
 
-def simulate(deck, netlist, folder, names, seed=None):
+def simulate(deck, netlist, folder, names, seed=None, vdd=None):
     """Figures of a deck at the typical corner, with mismatch once a seed is given."""
     corner = typical()
     suffix = "" if seed is None else "_mismatch"
@@ -74,7 +74,8 @@ def simulate(deck, netlist, folder, names, seed=None):
     text = "\n".join(lines[:1] + head + lines[1:]) + "\n"
     return spice.run_bench(text, netlist, folder,
                            corner=f"mos_{corner['process']}{suffix}",
-                           temperature=corner["temp"], vdd=corner["vdd"], names=names,
+                           temperature=corner["temp"],
+                           vdd=corner["vdd"] if vdd is None else vdd, names=names,
                            sections=(("cornerRES.lib", f"res_{corner['res']}{suffix}"),))
 
 

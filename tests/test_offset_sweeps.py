@@ -3,7 +3,6 @@
 # ============================================================================
 
 import os
-import tomllib
 
 import pytest
 
@@ -13,10 +12,10 @@ from mekal.measure import spice
 
 from rectifier_corners import typical
 from test_comparator_benches import STAND_IN, stand_in, trip
+from test_comparator_hand import simulate
 
 ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SWEEP  = os.path.join(ROOT, "designs", "rectifier", "sweep.toml")
-CONFIG = os.path.join(ROOT, "signoff", "rectifier.toml")
 BENCH  = os.path.join(ROOT, "benches", "rect_comparator", "offset.sp")
 WHOLE  = os.path.join(ROOT, "tests", "cases", "comparator", "offset_whole_sweep.sp")
 
@@ -45,15 +44,7 @@ def comparator():
 
 def sample(deck, folder, seed):
     """Figures of one mismatch sample at tt and 1.2 V, with the sign-off's options."""
-    corner = typical()
-    with open(CONFIG, "rb") as stream:
-        options = tomllib.load(stream)["spice"]["options"]
-    title, body = read(deck).split("\n", 1)
-    text = f"{title}\n.option {options}\n.option seed={seed}\n{body}"
-    return spice.run_bench(text, comparator(), folder,
-                           corner=f"mos_{corner['process']}_mismatch",
-                           temperature=corner["temp"], vdd=VDD, names=FIGURES,
-                           sections=(("cornerRES.lib", f"res_{corner['res']}_mismatch"),))
+    return simulate(read(deck), comparator(), folder, FIGURES, seed=seed, vdd=VDD)
 
 
 def run_stand_in(folder, vos):

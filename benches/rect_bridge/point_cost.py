@@ -6,18 +6,19 @@
 import re
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 from mekal import sweep
 from mekal.circuits import rect_channel
 from mekal.measure import spice
 
-ROOT  = Path(__file__).resolve().parents[2]
-DECK  = ROOT / "benches" / "rect_bridge" / "point_cost.sp"
-SWEEP = ROOT / "designs" / "rectifier" / "sweep.toml"
+ROOT   = Path(__file__).resolve().parents[2]
+DECK   = ROOT / "benches" / "rect_bridge" / "point_cost.sp"
+SWEEP  = ROOT / "designs" / "rectifier" / "sweep.toml"
+CONFIG = ROOT / "signoff" / "rectifier.toml"
 
 VDD      = 1.2
-OPTIONS  = ".option itl1=500 rshunt=1e14"
 SECTIONS = (("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"))
 SECONDS  = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)\s*$", re.M)
 
@@ -27,10 +28,12 @@ def main():
     if len(channels) != 1:
         print(f"point_cost: {SWEEP} holds {len(channels)} rect_channel records", file=sys.stderr)
         return 1
+    with open(CONFIG, "rb") as stream:
+        options = tomllib.load(stream)["spice"]["options"]
     title, body = DECK.read_text().split("\n", 1)
     with tempfile.TemporaryDirectory() as folder:
         try:
-            figures = spice.run_bench(f"{title}\n{OPTIONS}\n{body}",
+            figures = spice.run_bench(f"{title}\n.option {options}\n{body}",
                                       rect_channel.netlist(channels[0]), folder,
                                       corner="mos_tt", temperature=27, vdd=VDD,
                                       names=("points",), sections=SECTIONS)

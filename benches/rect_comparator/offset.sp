@@ -45,7 +45,10 @@ let fall_at = 1
 let low   = -edge
 let appr  = 0
 let wide  = 2 * edge
-dc Vsw 0 120m 1m
+let last  = appr + 2 * wide
+alter Vappr dc = $&appr
+alter Vwide dc = $&wide
+dc Vsw 0 $&last $&coarse
 let peak = appr + wide
 meas dc rise_at when v(mid)=0 rise=1
 meas dc fall_at when v(mid)=0 fall=1 from=$&peak
