@@ -208,7 +208,7 @@ With Xmain and Xs2 switching in the same step, ngspice stopped on a time step to
 
 The sequence and hold-off benches take a largest time step of 250 ns, which limits only the holds and ramps, because every edge of a channel sets its own step.
 Against the former sequence bench, with the hold-off case as a third channel and a largest step of 50 ns, the counts were equal and blank_us, turn_on_us and driver_us were within 0.6 % at all six points (``signoff sim`` runs on 2026-12-21 of commits 68df653 and 72150bc).
-The sequence bench at tt, 1.2 V and ss_cold, 1.2 V with a tenth of reltol and a quarter of the largest step gave the same counts, blank_us of 21.382 us against 21.257 us (0.6 %) and 34.131 us against 34.125 us, turn_on_us within 0.05 % and driver_us within 0.2 ns.
+The sequence bench at tt, 1.2 V and ss_cold, 1.2 V with a tenth of reltol and a quarter of the largest step (the run folders of the ``signoff sim`` run of 72150bc, run again by ngspice on 2026-12-21) gave the same counts, blank_us of 21.382 us against 21.257 us (0.6 %) and 34.131 us against 34.125 us, turn_on_us within 0.05 % and driver_us within 0.2 ns.
 The hold-off bench at tt, 1.2 V gave -0.000213 uA against -0.000214 uA in the same test.
 Other largest steps are a hazard.
 With 150 ns and 200 ns ngspice stopped on a time step too small at ff_hot, 3.3 V, at the comparator's reference node nb while its output fell, and with the third channel in the deck 500 ns stopped at tt, 3.3 V and 1 us let a latch settle in its other state at ff_hot, 1.2 V.

@@ -77,14 +77,14 @@ folder, with an empty HOME and CI=true, held to two cores with
 
 | part | two-core time (s) |
 |------|-------------------|
-| pytest (1396 passed, 4 listed misses) | 179 |
-| `signoff run signoff/rectifier.toml`, its spec check | 830 |
-| `make build`, `make rings`, `make check` and `signoff run signoff/primitives.toml` (drc 33, lvs 30, pex 30, spec 102 and faults 19 s as `signoff` prints them, partly at once) | 154, the remainder |
-| whole `.ci/run`, as its `ci:` line prints it | 1163 |
+| pytest (1396 passed, 4 listed misses) | 175 |
+| `signoff run signoff/rectifier.toml`, its spec check | 796 |
+| `make build`, `make rings`, `make check` and `signoff run signoff/primitives.toml` (drc 28, lvs 32, pex 32, spec 103 and faults 20 s as `signoff` prints them, partly at once) | 156, the remainder |
+| whole `.ci/run`, as its `ci:` line prints it | 1127 |
 
-These are the figures of the run on a clean clone of commit 0e682c4 on
-2026-12-21, from 10:02 to 10:21 UTC, on the same machine with its other six
-cores idle. The same measure at commit 68df653 printed `ci: 2825 s`, with
+These are the figures of the run on a clean clone of commit 606797d on
+2026-12-21, from 10:36 to 10:55 UTC, on the same machine with its other six
+cores idle but for one run of `make point-cost` in the first minute. The same measure at commit 68df653 printed `ci: 2825 s`, with
 pytest at 407 s in one process and the rectifier's spec check at 2258 s.
 
 ## Layout of the repository
