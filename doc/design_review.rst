@@ -12,7 +12,7 @@ Section 3 holds three further cases from a second reading of the plan, each with
 Section 4 holds the review of one change to the plan, the switch's path current at each supply, made while the switch was built.
 Section 5 holds the review of release 0.1 as a circuit designer would read it, findings P1 to P6.
 Section 6 holds the review of the work order for the latch and the channel, findings K1 to K5, whose parts are not built yet.
-Section 7 holds the review of the comparator's schematic, findings F1 to F3.
+Section 7 holds the review of the comparator's schematic, findings F1 to F3, and F4 from a later run of its delay deck.
 Section 8 holds the reading of the tests closest to the rectifier, findings T1 to T8.
 
 Release 0.1 is built, with its five primitives, the router, the own symmetry and enclosure checks (``mekal check``) and the datasheet of the primitives.
@@ -579,7 +579,7 @@ The findings, the rules adopted for the design and their status are listed in th
 
 The comparator's schematic (``doc/rect_comparator.rst``) was read by one reviewer who had no part in it, for its use in the channel, with short ngspice runs of the rendered netlist on commit f22c328 (2026-12-20).
 It reported only faults that its runs showed, and also what came out fine.
-The findings are listed in the table below.
+Its findings F1 to F3 and the later finding F4 are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -605,6 +605,11 @@ The findings are listed in the table below.
      - low
      - The latch and driver must hold the switch off while VP is low (K2), which covers this state.
      - A channel start-up run with VP at 0 V showing the switch's gate off through the whole ramp; open, part not built yet (pending row ``unbuilt:rectifier:startup_run``).
+   * - F4
+     - The usual 100 mV input step ending 10 mV past the trip misses 1 us at tt, 3.3 V and ss_cold, because the starved folding node collapses (F2).
+     - medium
+     - None yet.
+     - Open, pending row ``rectifier:spec:delay``.
 
 The reviewer found no chatter on slow ramps (one transition each way at 1.5 mV/us rising and 0.03 mV/us falling at tt, ss_cold and ff_hot), a DC hysteresis under 20 uV, normal recovery after INP at -0.7 V or VP above VRECT for 1 ms, no glitch when VRECT and INN step by 100 mV together, and start-up at -40 C under ramps of 100 ms and 1 s.
 

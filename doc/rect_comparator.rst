@@ -56,7 +56,9 @@ The run that gave them is described in the table below.
 .. include:: rect_comparator/run.rst
 
 Every figure of that run comes from the schematic, because the comparator has no layout yet.
-The locked rows offset and delay stay in ``signoff/pending`` until the extracted layout meets them.
+The locked row offset stays in ``signoff/pending`` until the extracted layout meets it.
+The locked row delay stays there for two reasons.
+The schematic misses its limit of 1 us with the usual 100 mV input step that ends 10 mV past the trip point (section 3.2), and the layout is not built yet.
 
 2 Circuit
 ---------
@@ -125,14 +127,20 @@ The supply rows of section 5 give the current in both output states, and the out
 3.2 Delay
 ^^^^^^^^^
 
+The delay bench steps INP from 10 mV below INN to 10 mV above it and back, a step of 20 mV that ends 10 mV past the trip point, and every delay of sections 5 to 7 is for that step.
 At 10 mV of overdrive the pair steers about an eighth of the tail current into n1.
 n1 starts from near ground, where the load mirror and its cascode are in triode and add their gate-drain capacitance, and it must reach XS2's trip point, about one VGS above ground.
 The slowest case is ss_cold, where rhigh is largest and the steered current smallest.
 The input pair's large gate area adds a further lag, because the tail node must follow the input before branch 2 responds.
 Section 7 compares the rising delay with a hand estimate.
 
-The plan's budget of 0.5 us is not met at ss_cold, where the rising delay reaches 0.764 us against the limit of 1 us (section 5).
+For the 20 mV step the plan's budget of 0.5 us is not met at ss_cold, where the rising delay reaches 0.764 us against the limit of 1 us (section 5).
 More current would break the current allotment at ff_hot, and a smaller input pair or load mirror would raise the offset, so the sizing keeps margin to both limits instead of meeting both budgets.
+
+With the usual 100 mV input step that ends 10 mV past the trip point, the schematic fails the limit of 1 us at tt at 3.3 V and at ss_cold at both supplies.
+Before such a step the input lies 90 mV on the other side of the trip point, so one input device takes the whole tail current while its folding source supplies only 0.73 of it, and that device's folding node (f1 or f2) collapses (review case F2).
+The next edge waits until the folding source's small surplus has recharged the node, so the delay grows with the distance from which the step starts.
+The 20 mV step of the delay bench never steers the pair fully, so it does not show this failure.
 
 3.3 Offset
 ^^^^^^^^^^
@@ -158,7 +166,8 @@ Every row of the specification and of the project's configuration that holds the
 
 .. include:: rect_comparator/figures.rst
 
-The delay of each edge is listed in the table below.
+The delay row is met on the schematic for the 20 mV step of the delay bench only, and the schematic misses it with the usual 100 mV step (section 3.2).
+The delay of each edge for the 20 mV step, from 10 mV below to 10 mV above the trip point, is listed in the table below.
 
 .. include:: rect_comparator/delays.rst
 
@@ -178,7 +187,9 @@ The first lets a dc sweep that starts with the output high converge, and the sec
 The delay, the systematic offset and the supply current at the crossings that the locked corners leave out are given in the report ``doc/rect_comparator/crossings.rst``.
 It comes from ``make crossings``, which runs ``designs/rectifier/crossings.toml`` outside CI over every process at -40 C, 27 C and 125 C with passives at typ, bcs and wcs, and names its run.
 The comparator works at every crossing and both supplies.
-The slowest edge, 0.694 us, is the rising one at sf, -40 C, wcs and 1.2 V, and the largest supply current, 0.50 uA with OUT high, is at sf, 125 C, bcs and 3.3 V (run on commit 6f79015, 2026-12-20 22:36 UTC).
+For the 20 mV step of the delay bench the slowest edge, 0.694 us, is the rising one at sf, -40 C, wcs and 1.2 V, and the largest supply current, 0.50 uA with OUT high, is at sf, 125 C, bcs and 3.3 V (run on commit 6f79015, 2026-12-20 22:36 UTC).
+Every delay of the report is for that step, and each meets the limit of 1 us.
+With the usual 100 mV step the schematic misses the limit at crossings as well, chiefly at -40 C.
 
 7 Hand comparisons
 ------------------

@@ -424,9 +424,10 @@ def write_report(config, run, points, step, locked):
     # 1 results
     out.append("1 Results\n---------\n")
     out.append("\n".join([
-        "The delay is taken from the delay bench at 10 mV overdrive, the offset from the "
-        "offset bench without mismatch samples, and the supply currents from the supply "
-        "bench.",
+        "The delay is taken from the delay bench, whose input steps by 20 mV, from 10 mV "
+        "below INN to 10 mV above it and back.",
+        "The offset is taken from the offset bench without mismatch samples, and the "
+        "supply currents from the supply bench.",
         f"The table below gives every value of the run on {stamp}.",
     ]) + "\n")
     header = ["corner", "process", "temp (C)", "res", "cap", "VDD (V)"]
@@ -473,9 +474,13 @@ def write_report(config, run, points, step, locked):
     if misses:
         closing.append(f"These values miss their limit: {words(misses)}.")
     else:
-        closing.append(f"Every delay is {limit_text(rows[DELAY])} and every offset "
-                       f"{limit_text(rows[OFFSET])}.")
+        closing.append(f"Every delay is {limit_text(rows[DELAY])} for the 20 mV step and "
+                       f"every offset {limit_text(rows[OFFSET])}.")
     closing += [
+        "With the usual 100 mV input step that ends 10 mV past the trip point, the "
+        "schematic misses the delay limit at crossings as well, chiefly the cold ones, "
+        "because the step's start collapses the starved folding node "
+        "(``doc/rect_comparator.rst`` section 3.2).",
         f"The offset bench sweeps INP in steps of {step * 1e6:g} uV, and OUT swings within "
         f"about one step, so each trip point is known to one step.",
         f"An offset of {step * 1e3 / 2:g} mV or less therefore means that the trip lies "
