@@ -58,7 +58,7 @@ The run that gave them is described in the table below.
 Every figure of that run comes from the schematic, because the comparator has no layout yet.
 The locked row offset stays in ``signoff/pending`` until the extracted layout meets it.
 The locked row delay stays there for two reasons.
-The schematic misses its limit of 1 us with the usual 100 mV input step that ends 10 mV past the trip point (section 3.2), and the layout is not built yet.
+The schematic misses its limit of 1 us with the usual 100 mV input step (section 3.2), and the layout is not built yet.
 
 2 Circuit
 ---------
@@ -167,7 +167,7 @@ Every row of the specification and of the project's configuration that holds the
 .. include:: rect_comparator/figures.rst
 
 The delay row is met on the schematic for the 20 mV step of the delay bench only, and the schematic misses it with the usual 100 mV step (section 3.2).
-The delay of each edge for the 20 mV step, from 10 mV below to 10 mV above the trip point, is listed in the table below.
+The delay of each edge for the 20 mV step is listed in the table below.
 
 .. include:: rect_comparator/delays.rst
 

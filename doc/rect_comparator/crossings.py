@@ -478,8 +478,7 @@ def write_report(config, run, points, step, locked):
                        f"every offset {limit_text(rows[OFFSET])}.")
     closing += [
         "With the usual 100 mV input step that ends 10 mV past the trip point, the "
-        "schematic misses the delay limit at crossings as well, chiefly the cold ones, "
-        "because the step's start collapses the starved folding node "
+        "schematic misses the delay limit at crossings as well, chiefly the cold ones "
         "(``doc/rect_comparator.rst`` section 3.2).",
         f"The offset bench sweeps INP in steps of {step * 1e6:g} uV, and OUT swings within "
         f"about one step, so each trip point is known to one step.",
